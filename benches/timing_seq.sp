@@ -16,7 +16,7 @@ VCK ck_s 0 pulse(0 {vdd} 1u 2n 2n {tper/2-2n} {tper})
 XCKB ck_s 0 0 vdd_k vdd_k clk sky130_fd_sc_hd__buf_2
 
 XBIAS vref vdd_b 0 vbn vbp bias
-XTIM clk vbn vbp en enb az1 az1b az2 az2b az3 az3b smp smpb cnv cnvb stb1 stb2 stb3 stb4 stb5 stb6 stb done
+XTIM clk vbn vbp en enb az1 az1b az2 az2b az3 az3b smp smpb cnv cnvb rel1 stb1 stb2 stb3 stb4 stb5 stb6 stb done
 + vdd_t 0 timing
 XLAT dl1 dl2 dl3 dl4 dl5 dl6 stb dout0 dout1 dout2 dout3 dout4 dout5 vdd_l 0 latches
 
@@ -33,6 +33,7 @@ CSMP smp 0 100f
 CSMPB smpb 0 100f
 CCNV cnv 0 250f
 CCNVB cnvb 0 250f
+CR1 rel1 0 40f
 CS1 stb1 0 40f
 CS2 stb2 0 40f
 CS3 stb3 0 40f
@@ -97,6 +98,7 @@ meas tran t_smp when v(smp)=$&vh td=7u fall=1
 meas tran t_smpb when v(smpb)=$&vh td=7u rise=1
 meas tran t_cnv when v(cnv)=$&vh td=7u rise=1
 meas tran t_cnvb when v(cnvb)=$&vh td=7u fall=1
+meas tran t_r1 when v(rel1)=$&vh td=7u rise=1
 meas tran t_s1 when v(stb1)=$&vh td=7u rise=1
 meas tran t_s2 when v(stb2)=$&vh td=7u rise=1
 meas tran t_s3 when v(stb3)=$&vh td=7u rise=1
@@ -145,6 +147,8 @@ let smp_off_ns = (t_smp-tf)*1e9
 echo "smp_off_ns = $&smp_off_ns"
 let cnv_on_ns = (t_cnv-tf)*1e9
 echo "cnv_on_ns = $&cnv_on_ns"
+let rel1_ns = (t_r1-tf)*1e9
+echo "rel1_ns = $&rel1_ns"
 let stb1_ns = (t_s1-tf)*1e9
 echo "stb1_ns = $&stb1_ns"
 let stb2_ns = (t_s2-tf)*1e9
@@ -165,7 +169,7 @@ let en_off_ns = (t_en-tf)*1e9
 echo "en_off_ns = $&en_off_ns"
 let tap_ns = (t_s6-t_s1)*1e9/5
 echo "tap_ns = $&tap_ns"
-let tap1_ns = (t_s1-t_cnv)*1e9
+let tap1_ns = (t_r1-t_cnv)*1e9
 echo "tap1_ns = $&tap1_ns"
 let gap_f = (t_cnv + t_cnvb - abs(t_cnv - t_cnvb))/2 - (t_smp + t_smpb + abs(t_smp - t_smpb))/2
 let gap_r = (t_smpr + t_smpbr - abs(t_smpr - t_smpbr))/2 - (t_cnvr + t_cnvbr + abs(t_cnvr - t_cnvbr))/2

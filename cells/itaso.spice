@@ -1,8 +1,8 @@
 * ITASO top: six universal slices, sampler, ladder, timing, output flip-flops and bias
 * Typed by hand. Slice k sees the higher bits' DF on G1..G(k-1), its trial bit on Gk tied high and the
 * lower groups tied low, so each slice is the same cell with its group inputs tied; its REL is the
-* strobe of the slice above, so it resolves against latched higher bits only (the MSB slice's REL is
-* VDD: it is never held).
+* strobe of the slice above, so it resolves against latched higher bits only. The MSB slice is held
+* as long, until the line's first tap (REL1), so that its loops settle after its own group switching.
 
 .subckt itaso VIN VREF CLK CAL TAP0 TAP1 TAP2 TAP3 TAP4 TAP5
 + T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3 T3_0 T3_1 T3_2 T3_3
@@ -11,15 +11,15 @@
 
 * bias and timing
 xbias VREF VDD VSS VBN VBP bias
-xtiming CLK VBN VBP EN ENB AZ1 AZ1B AZ2 AZ2B AZ3 AZ3B SMP SMPB CNV CNVB STB1 STB2 STB3 STB4 STB5 STB6
-+ STB DONE VDD VSS timing
+xtiming CLK VBN VBP EN ENB AZ1 AZ1B AZ2 AZ2B AZ3 AZ3B SMP SMPB CNV CNVB REL1 STB1 STB2 STB3 STB4 STB5
++ STB6 STB DONE VDD VSS timing
 
 * input and calibration reference
 xsampler VIN LTAP BUS SMP CAL VDD VSS sampler
 xladder VREF VSS CAL TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 LTAP VDD ladder
 
 * slices, MSB first
-xs1 VDD VSS VREF BUS EN ENB AZ1 AZ1B AZ2 AZ2B AZ3 AZ3B SMP SMPB CNV CNVB STB1 VDD VBN VBP
+xs1 VDD VSS VREF BUS EN ENB AZ1 AZ1B AZ2 AZ2B AZ3 AZ3B SMP SMPB CNV CNVB STB1 REL1 VBN VBP
 + CAL VDD VSS VSS VSS VSS VSS T1_0 T1_1 T1_2 T1_3 DL1 DF1 slice
 xs2 VDD VSS VREF BUS EN ENB AZ1 AZ1B AZ2 AZ2B AZ3 AZ3B SMP SMPB CNV CNVB STB2 STB1 VBN VBP
 + CAL DF1 VDD VSS VSS VSS VSS T2_0 T2_1 T2_2 T2_3 DL2 DF2 slice
@@ -61,6 +61,7 @@ cw_smp SMP VSS 50f
 cw_smpb SMPB VSS 50f
 cw_cnv CNV VSS 50f
 cw_cnvb CNVB VSS 50f
+cw_rel1 REL1 VSS 10f
 cw_stb1 STB1 VSS 10f
 cw_stb2 STB2 VSS 10f
 cw_stb3 STB3 VSS 10f

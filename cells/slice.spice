@@ -77,10 +77,16 @@ XH2 h1 mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XH3 m stbb h2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XH4 h2 mb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* outputs, cleared while CNV is low
+* output to the flip-flops, cleared while CNV is low
 Xq dlb m CNV VDD VSS slice_nand2
 Xdl DL dlb VDD VSS slice_inv
-Xdf DF dlb CAL VDD VSS slice_nor2
+
+* Group drive to the lower slices: VREF until this bit is latched, then the bit, and VSS
+* while calibrating. Parked at VREF, a lower slice's top plate stays between V_T - VREF/64
+* and V_T + VREF at any input, where parked at VSS it fell 0.32 V below VSS near full scale
+* and leaked through the autozero switch's junction (DR-17).
+Xpk dfk m stbb VDD VSS slice_nor2
+Xdf DF dfk CAL VDD VSS slice_nor2
 
 * wire, est.
 Cw1 top VSS 2f
@@ -89,6 +95,7 @@ Cw3 o2 VSS 1f
 Cw4 o3 VSS 1f
 Cw5 dr VSS 1f
 Cw6 m VSS 1f
+Cw29 dfk VSS 1f
 Cw7 DL VSS 10f
 Cw8 DF VSS 20f
 Cw9 BUS VSS 10f

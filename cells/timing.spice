@@ -106,8 +106,8 @@ XRN OUT RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 C1 m VSS 1f
 .ends timing_tap
 
-.subckt timing CLK VBN VBP EN ENB AZ1 AZ1B AZ2 AZ2B AZ3 AZ3B SMP SMPB CNV CNVB STB1 STB2 STB3 STB4
-+ STB5 STB6 STB DONE VDD VSS
+.subckt timing CLK VBN VBP EN ENB AZ1 AZ1B AZ2 AZ2B AZ3 AZ3B SMP SMPB CNV CNVB REL1 STB1 STB2 STB3
++ STB4 STB5 STB6 STB DONE VDD VSS
 
 * clock in
 XI1 CLK ckb VDD VSS timing_inv
@@ -139,8 +139,9 @@ XG1 cnvi cgb VDD VSS timing_inv
 XG2 cgb cg VDD VSS timing_inv
 XG3 cg cgn VDD VSS timing_inv
 
-* replica line, one tap a slice
-XT1 cg t1 cg cgn VBN VBP VDD VSS timing_tap
+* replica line: the MSB's release, then one tap a slice
+XT0 cg t0 cg cgn VBN VBP VDD VSS timing_tap
+XT1 t0 t1 cg cgn VBN VBP VDD VSS timing_tap
 XT2 t1 t2 cg cgn VBN VBP VDD VSS timing_tap
 XT3 t2 t3 cg cgn VBN VBP VDD VSS timing_tap
 XT4 t3 t4 cg cgn VBN VBP VDD VSS timing_tap
@@ -150,7 +151,9 @@ XT6 t5 t6 cg cgn VBN VBP VDD VSS timing_tap
 XT7 t6 t7x VBN VBP VDD VSS timing_rstage
 XL7 t7x VDD VSS timing_rload
 
-* strobes, cleared with CNV
+* release and strobes, cleared with CNV
+XA0 cg t0 s0n VDD VSS timing_nand2
+XB0 s0n REL1 VDD VSS timing_drv
 XA1 cg t1 s1n VDD VSS timing_nand2
 XA2 cg t2 s2n VDD VSS timing_nand2
 XA3 cg t3 s3n VDD VSS timing_nand2
