@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """lookahead bench: conversions within microvolts of the MSB comparator's own toggle point.
 
-There slice 1 resolves late, close to its own strobe. Each decision is latched at its own
+There slice 1 resolves late, close to its own strobe; 1 to 5 mV away its own group switching
+must not turn it the wrong way (it is held until the line's first tap, as the lower slices are). Each decision is latched at its own
 replica tap, and slices 2..6 are held until the strobe of the slice above, so they resolve
 against the latched D1: the code must be 31 or 32, never 63 or 0. The toggle point is
 found by bisection on D1 with every trim at its mid code and calibration off. One ngspice session
@@ -27,6 +28,7 @@ EDGE = 2e-9
 SEARCH = 20e-3              # +-20 mV around VREF/2: calibration is off here
 TOLERANCE = 2.5e-6
 PROBES = [-30e-6, -10e-6, -3e-6, -1e-6, 1e-6, 3e-6, 10e-6, 30e-6]
+KICK_PROBES = [-5e-3, -3e-3, -2e-3, -1e-3, 1e-3, 2e-3, 3e-3, 5e-3]
 NEAR = 30e-6
 
 
@@ -106,6 +108,7 @@ def main():
                                 vref / 2 - SEARCH, vref / 2 + SEARCH, TOLERANCE)
         for offset in PROBES:
             converter.convert(toggle + offset)
+        kick = {offset: converter.convert(toggle + offset) for offset in KICK_PROBES}
     except (measure.MeasureError, SessionError) as error:
         session.close()
         sys.exit("lookahead: %s" % error)
@@ -114,7 +117,11 @@ def main():
     # within microvolts of the MSB threshold either neighbour code is right
     near = {vin: code for vin, code in converter.codes.items() if abs(vin - toggle) <= NEAR + 1e-9}
     worst = max(min(abs(code - 31), abs(code - 32)) for code in near.values())
+    # 1 to 5 mV from the MSB's toggle point its decision must follow the input's side
+    msb_wrong = sum((code >> 5) != (offset > 0) for offset, code in kick.items())
     print("msb_toggle_mv = %.4f" % ((toggle - vref / 2) * 1e3))
+    print("msb_wrong = %d" % msb_wrong)
+    print("kick_codes = %s" % " ".join("%+g:%d" % (offset * 1e3, code) for offset, code in sorted(kick.items())))
     print("major_err_lsb = %d" % worst)
     print("near_latency_ns = %.2f" % (converter.latency * 1e9))
     print("near_codes = %d" % len(near))

@@ -1,8 +1,8 @@
 slice_delay: release to decision at half an LSB of overdrive, and supply current
 * One slice in the timing block's sequence: tracking with autozero, then AZ1, AZ2,
 * AZ3 open 7 ns apart, SMP falls, CNV rises, STBK latches, EN goes off after the
-* strobe. Four runs, trim code 8. The MSB slice (threshold VREF/2, REL high, never held)
-* decides from CNV. The LSB slice has its MSB group turned from 0 to 1 during its hold,
+* strobe. Four runs, trim code 8. The MSB slice (threshold VREF/2) is held from CNV until REL,
+* the line's first tap (about 36 ns at tt), and decides from REL. The LSB slice has its MSB group turned from 0 to 1 during its hold,
 * as a slice sees when the bit above it resolves late: its threshold moves from VREF/64,
 * 32 LSB below the input, to VREF x 33/64, and it decides from REL. Each slice half an
 * LSB above and below its final threshold. The delay of a run is the last time DR
@@ -51,7 +51,8 @@ CDL dl 0 20f
 CDF df 0 30f
 
 .control
-* times as in the .param lines: tz 300n, CNV 326n, MSB group turns at 341n, REL 426n,
+* times as in the .param lines: tz 300n, CNV 326n, MSB group turns at 341n, REL 426n (362n for
+* the MSB slice),
 * STBK 476n, EN off 576n
 
 * LSB slice, held, above and below VREF x 33/64
@@ -83,20 +84,19 @@ let dl_lsb_lo = dlv / v(vdd)[0]
 set delay2 = "$&tset"
 set d2 = "$&dl_lsb_lo"
 
-* MSB slice, never held, above and below VREF/2
+* MSB slice, held until the line's first tap, above and below VREF/2
 alterparam gm0 = 1
 alterparam gl = 0
-* REL high from 1 ns on: the MSB slice is never held
-alterparam trl = 1e-9
+alterparam trl = 362e-9
 alterparam kth = 0.5
 alterparam pol = 1
 reset
 tran 0.5n 600n
-let cnvn = v(cnv) / v(vdd)
+let reln = v(rel) / v(vdd)
 let drn = v(xs.dr) / v(vdd)
-meas tran tcnv when cnvn=0.5 rise=1
-let wrong = (drn lt 0.5) * (time gt tcnv) * (time lt 476e-9)
-let tset = vecmax(time * wrong) - tcnv
+meas tran trel when reln=0.5 rise=1
+let wrong = (drn lt 0.5) * (time gt trel) * (time lt 476e-9)
+let tset = vecmax(time * wrong) - trel
 meas tran dlv find v(dl) at=530n
 let dl_msb_hi = dlv / v(vdd)[0]
 set delay3 = "$&tset"
@@ -105,11 +105,11 @@ set d3 = "$&dl_msb_hi"
 alterparam pol = -1
 reset
 tran 0.5n 600n
-let cnvn = v(cnv) / v(vdd)
+let reln = v(rel) / v(vdd)
 let drn = v(xs.dr) / v(vdd)
-meas tran tcnv when cnvn=0.5 rise=1
-let wrong = (drn gt 0.5) * (time gt tcnv) * (time lt 476e-9)
-let tset = vecmax(time * wrong) - tcnv
+meas tran trel when reln=0.5 rise=1
+let wrong = (drn gt 0.5) * (time gt trel) * (time lt 476e-9)
+let tset = vecmax(time * wrong) - trel
 meas tran dlv find v(dl) at=530n
 let dl_msb_lo = dlv / v(vdd)[0]
 set delay4 = "$&tset"

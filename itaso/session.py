@@ -14,8 +14,8 @@ MARK = "@@done@@"
 class Ngspice:
     """One interactive ngspice session fed through its pipe mode."""
 
-    def __init__(self, deck, folder):
-        self.log = open(os.path.join(folder, "ngspice.log"), "w")
+    def __init__(self, deck, folder, log="ngspice.log"):
+        self.log = open(os.path.join(folder, log), "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT, text=True, bufsize=1)
@@ -28,7 +28,7 @@ class Ngspice:
         while True:
             line = self.process.stdout.readline()
             if not line:
-                raise SessionError("ngspice ended early; see ngspice.log")
+                raise SessionError("ngspice ended early; see %s" % os.path.basename(self.log.name))
             self.log.write(line)
             if line.strip() == MARK:
                 break

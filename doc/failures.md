@@ -1,7 +1,7 @@
 # Design failures
 
 Each entry is a failure met while building ITASO, with its cause and its fix. Figures name the
-run that showed them. All come from the schematic.
+run that showed them. All come from the schematic unless they say otherwise.
 
 ## Trim search leaves a one-sided residual
 
@@ -128,28 +128,55 @@ strobed it 50 ns later, where the converter releases the LSB slice five taps aft
 180 ns at tt) and strobes it one tap later. Fix: the three benches take their bias from the bias
 block on VREF, and the offset bench's release and strobe follow the replica line's taps at tt.
 
-## MSB slice kicked the wrong way by its own group switching (open)
+## MSB slice kicked the wrong way by its own group switching
 
 With calibration off and every trim at mid code, the look-ahead bench found no MSB toggle point
 within 5 mV of VREF/2: 0.495 V converted to 32. A scratch run of the slice_delay deck at tt, 3 mV
 below the MSB threshold, showed why: as CNV switches the groups, the first stage's output jumps
 30 mV the wrong way, the chain follows it, and the decision turned back only 37 ns after CNV,
-after the slice's own strobe (35.5 ns after CNV at tt). Inputs within a few mV of VREF/2 can
-therefore latch the wrong MSB; the lower slices then resolve against the latched bit, so the code
-is off by one at the major carry, not by 31.
+after the slice's own strobe (35.5 ns after CNV at tt). The MSB's trim (10 where every other
+slice found 7) was cancelling that race, not an offset.
 
-Attempt 1: hold the MSB slice as the others, from CNV until REL1, 6 ns later at tt. The scratch
-deck, with a 3 ns hold, then decided correctly at 3 mV below and 13.6 ns after CNV at 3 mV above.
-In the adc bench, though, the MSB trim moved from code 10 to 4 at tt and 1 at ss_cold, and at
-ss_cold the MSB comparator turned to the wrong side 25 ns after its strobe on code 31
-(strobe_margin_ns -25.5). The cause was not isolated; a likely one is that a 6 ns hold releases
-the second stage before its autozero loop (unity gain near 36 MHz, azloop) has settled, so the
-release adds a large, corner-dependent offset. The hold was taken out again;
-the MSB slice is never held, and the case stays on the pending list (msb_kick).
+Attempt 1 held the MSB slice as the others, from CNV until its own strobe's first tap, 6 ns later
+at tt. In the adc bench the MSB trim moved from code 10 to 4 at tt and 1 at ss_cold, and at ss_cold
+the MSB comparator turned to the wrong side 25 ns after its strobe on code 31. A 6 ns hold releases
+the second stage before its autozero loop (unity gain near 36 MHz, azloop) has settled again, so the
+release added a large, corner-dependent offset. It was withdrawn.
+
+Fix: the replica line has one more tap at its head, REL1, and the MSB slice is held from CNV until
+it, about 36 ns at tt, as long as slice 2 is held (`cells/timing.spice`, `cells/itaso.spice`). Every
+slice now decides once from its release, against latched higher bits. The latency grows by one tap.
+The look-ahead bench converts inputs 1 to 5 mV either side of the MSB toggle point (row
+msb_decision), and the drift bench holds the six trimmed thresholds over temperature and supply
+(row drift).
+
+## Lower slices' top plate below VSS near full scale
+
+The lower slices started each conversion with their unresolved higher groups at VSS. At the code-63
+centre slice 6's top plate fell to -0.32 V for the 20 ns before D1 arrived (review of the first
+circuit). Fix: a slice's DF output, which drives its group in every lower slice, parks at VREF
+until the slice's bit is latched, then carries the bit (`cells/slice.spice`); calibration still
+forces it to VSS. The top plate then stays between V_T - VREF/64 and V_T + VREF at any input: 0.51
+to 1.43 V at ff_hot and 0.58 to 1.54 V at ss_cold (topplate bench).
+
+## Release inside the higher group's switching step
+
+With the groups parked at VREF, the topplate bench at ff_hot found the LSB slice's toggle point near
+VREF/64 2.9 mV above the same run with static groups, and no shift near 63 VREF/64. Parking the
+groups SAR-wise instead (VREF only while the bit above is latched) halved the top plate's excursion
+and gave the same 2.9 mV, so the excursion was not the cause. Near VREF/64 every higher bit is 0,
+so group 5 turns from VREF to VSS just after STB5, which is also the LSB slice's release: the slice
+was released inside that step. Moving the bench's group steps 5 ns ahead of the strobes took the
+shift to -0.3 mV. The review of the first circuit had blamed the same kind of shift near full scale
+on junction leakage; with the groups then parked at VSS, it was the same coincidence at the other end.
+
+Fix: each slice's hold ends about 6 ns after its REL (a 60 um res_high_po fall delay,
+`slice_fdlyl` in `cells/slice.spice`), after the bit above has turned its group. The topplate bench
+gives a shift of -0.33 mV at ff_hot and -0.70 mV at ss_cold (row top_shift, within 1 mV).
 
 ## Output word lost before the next clock edge (open)
 
-In the adc bench at ff_hot, with the MSB hold of the entry above, code 55 was right at DONE and
+In the adc bench at ff_hot, with the MSB hold of attempt 1 above, code 55 was right at DONE and
 read as 2 at the next CLK rising edge (dout_hold_errors 1). A first guess blamed the output
 flip-flops' clock phases (the master opening one stage before the slave closed as the strobe
 falls). Attempt 1 gave the slaves the early phases and the masters the late ones; in the adc bench
