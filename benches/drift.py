@@ -52,7 +52,7 @@ def main():
         vref = float(os.environ.get("SIGNOFF_VREF") or 1.0)
     except (KeyError, ValueError) as error:
         sys.exit("drift: missing or bad signoff environment: %s" % error)
-    worst = 0.0
+    points_all = []
     conversions = 0
     try:
         for k in range(1, slice_deck.SLICES + 1):
@@ -61,11 +61,10 @@ def main():
             print("trim%d = %d" % (k, code))
             for name, value in points.items():
                 print("toggle%d_%s_mv = %.4f" % (k, name.replace("+", "p").replace("-", "m").replace(".", "p"), value))
-                if abs(value) > abs(worst):
-                    worst = value
+                points_all.append(value)
     except (search.SearchError, SessionError, MeasureError) as error:
         sys.exit("drift: %s" % error)
-    print("drift_mv = %.4f" % worst)
+    print("drift_mv = %.4f" % slice_deck.worst_signed(points_all))
     print("conversions = %d" % conversions)
 
 

@@ -72,7 +72,7 @@ def main():
         if bench is not None:
             bench.close()
 
-    op_worst = op_low if abs(op_low) >= abs(op_high) else op_high
+    op_worst = slice_deck.worst_signed((op_low, op_high))
     print("residual_mv = %.4f" % residual)
     print("pretrim_mv = %.4f" % pretrim)
     print("trim_code = %d" % code)

@@ -65,7 +65,7 @@ def main():
             bench.close()
 
     shifts = {end: stepped - static for end, (static, stepped) in found.items()}
-    worst = max(shifts.values(), key=abs)
+    worst = slice_deck.worst_signed(shifts.values())
     print("trim_code = %d" % code)
     for end, (static, stepped) in found.items():
         print("toggle_%s_static_mv = %.4f" % (end, static))

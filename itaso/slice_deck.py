@@ -52,6 +52,14 @@ CSTB stb 0 30f
 CDONE done 0 50f"""
 
 
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values")
+    return max(values, key=abs)
+
+
 def release_of(k):
     """The line tap that releases slice k: REL1 for the MSB, else the strobe of the slice above."""
     if not 1 <= k <= SLICES:
