@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test unit rtl tables signoff pending clean
+.PHONY: all test unit rtl tables layout signoff pending clean crossings
 
 all: rtl
 
@@ -21,7 +21,11 @@ tables:
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-signoff: rtl
+# the slice's layout (build/gds/slice.gds, not committed)
+layout:
+	$(PYTHON) layout/slice.py
+
+signoff: rtl layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -31,6 +35,25 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 test: unit signoff pending
+
+# Each block's shortest bench once at each crossing of the ranges (benches/crossings.toml, outside
+# CI), one nominal run each (--samples 0), at most three at a time whatever make's -j; each run's
+# output and its bench's log in build/crossings/CORNER.BENCH.txt, then one summary.
+crossings:
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@date -u '+%Y-%m-%d %H:%M UTC' > build/crossings/started.txt
+	@for bench in offset topplate timing ladder slice_delay azloop cap_ratio switches; do \
+	  for corner in ff_lowv_hot ff_lowv_cold ss_passive_low ff_passive_high; do \
+	    echo "$$corner $$bench"; \
+	  done; \
+	done | xargs -P 3 -L 1 sh -c 'out=build/crossings/$$0.$$1.txt; run=build/crossings/run/$$0.$$1; \
+	  echo "== $$1 at $$0"; \
+	  signoff sim benches/crossings.toml $$1 --corner $$0 --samples 0 -j 1 --out $$run > $$out 2>&1; \
+	  echo "signoff exit status $$?" >> $$out; \
+	  for log in $$run/spec/$$1/$$0/run.log $$run/spec/$$1/$$0/command.log; do \
+	    if [ -f $$log ]; then echo "== bench log $$log" >> $$out; cat $$log >> $$out; fi; \
+	  done'
+	@$(PYTHON) benches/crossings_summary.py build/crossings benches/crossings.toml
 
 clean:
 	rm -rf build

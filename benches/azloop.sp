@@ -27,7 +27,9 @@ VG6 g6 0 {vdd}
 VT3 t3 0 {vdd}
 VT0 t0 0 0
 
-* the slice's top plate, comparator and decision gate
+* the slice's top plate, comparator and decision gate; this copy stays on the schematic
+* (signoff drops the file's own slice, which it takes extracted, and keeps the rest)
+.include ../cells/slice.spice
 Xcdac top bus vref g1 g1 g1 g1 g1 g6 cnv cnvb vdd 0 cdac
 Xtrim top t0 t0 t0 t3 vdd az azb vdd 0 trim
 Xcomp top o1 o2 o3 fb1 fb2 fb3 vbn vbp en enb az azb az azb az azb 0 vdd 0 vdd vdd 0 comparator

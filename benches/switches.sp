@@ -6,7 +6,7 @@ ITASO switches: on-resistance of each switch kind at 0, 0.5 and 1.0 V
 
 VDD vdd 0 {vdd}
 
-* the network's group switch, from the slice's own file
+* the network's group switch, from the slice's own file; it stays on the schematic
 .include ../cells/cdac.spice
 
 * sampler, input gate (SMP high, CAL low)

@@ -25,8 +25,6 @@ XO1 gndn CNVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XO2 gndn G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XO3 gndn CNVB s1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XO4 s1 G VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* wire, est.
-Cbp BP VSS 1f
 .ends cdac_sw
 
 .subckt cdac TOP BUS VREF G1 G2 G3 G4 G5 G6 CNV CNVB VDD VSS
@@ -116,8 +114,4 @@ XC6_01 TOP b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * dummy unit
 XCD TOP bd sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
-* wire, est.
-Cbus BUS VSS 5f
-Cvref VREF VSS 5f
-Ctop TOP VSS 3f
 .ends cdac

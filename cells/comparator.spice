@@ -31,8 +31,6 @@ XAZ IN AZ FB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 XAZD IN AZB IN VSS sky130_fd_pr__nfet_01v8 w={dw} l=0.15 ad={0.29*dw} as={0.29*dw} pd={2*dw+0.58} ps={2*dw+0.58}
 * output low while off
 XK OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wire, est.
-Cw1 OUT VSS 1f
 .ends comparator_stage
 
 * The first stage's starving gates are sampled from VBN and VBP while AZ1 is closed
@@ -43,7 +41,7 @@ Cw1 OUT VSS 1f
 *
 * Hold. A slice below the MSB sees its higher bits only as they resolve; against a wrong
 * higher bit its first stage swings to a rail, and turning back from there with the final
-* half-LSB overdrive took 131 ns at tt (docs/failures.md). While HOLD is high (CNV on, the
+* half-LSB overdrive took 131 ns at tt (doc/failures.md). While HOLD is high (CNV on, the
 * higher bits not yet latched) O1 is held near mid-rail by a small diode-connected load and
 * stages 2 and 3 stay autozeroed, so that at release O1 starts inside its linear range and
 * the chain resolves like a fresh decision. HOLD3 falls after HOLD, so that stage 3 takes
@@ -86,8 +84,4 @@ XLPE lp HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * inputs low while off
 XK2 in2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK3 in3 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wire, est.
-Cw2 in2 VSS 1f
-Cw3 in3 VSS 1f
-Cw4 cm VSS 1f
 .ends comparator

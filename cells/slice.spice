@@ -49,6 +49,18 @@ XC VDD x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 XO OUT x VDD VSS slice_inv
 .ends slice_fdly
 
+* Release after the bit above has switched its group: the hold ends about 6 ns after REL
+* (60 um of res_high_po, near 60 kOhm, on 16 um2 of lvt gate, 0.7 RC). The bit above turns its
+* group 1.5 to 2.5 ns after its strobe (DF, then the switch drivers' slow edges), and a release
+* inside that step moved the LSB slice's toggle point by 2.9 mV at ff_hot (topplate bench).
+.subckt slice_fdlyl IN OUT VDD VSS
+XP a IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR a x VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XN x IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC VDD x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO OUT x VDD VSS slice_inv
+.ends slice_fdlyl
+
 * REL is the strobe of the next higher slice (VDD for the MSB slice): the comparator is held
 * from CNV until the higher bits are latched (comparator.spice)
 .subckt slice VDD VSS VREF BUS EN ENB AZ1 AZ1B AZ2 AZ2B AZ3 AZ3B SMP SMPB CNV CNVB STBK REL VBN VBP
@@ -58,8 +70,9 @@ Xtrim top T0 T1 T2 T3 CAL AZ1 AZ1B VDD VSS trim
 Xcomp top o1 o2 o3 o1 o2 o3 VBN VBP EN ENB AZ1 AZ1B AZ2 AZ2B AZ3 AZ3B hold holdb hold3 hold3b
 + VDD VSS comparator
 
-* hold = CNV and not REL
-Xhn hold CNVB REL VDD VSS slice_nor2
+* hold = CNV and not REL, its end late
+Xhn holdr CNVB REL VDD VSS slice_nor2
+Xhl holdr hold VDD VSS slice_fdlyl
 Xhi holdb hold VDD VSS slice_inv
 Xhd hold hold3 VDD VSS slice_fdly
 Xh3 hold3b hold3 VDD VSS slice_inv
@@ -88,34 +101,4 @@ Xdl DL dlb VDD VSS slice_inv
 Xpk dfk m stbb VDD VSS slice_nor2
 Xdf DF dfk CAL VDD VSS slice_nor2
 
-* wire, est.
-Cw1 top VSS 2f
-Cw2 o1 VSS 1f
-Cw3 o2 VSS 1f
-Cw4 o3 VSS 1f
-Cw5 dr VSS 1f
-Cw6 m VSS 1f
-Cw29 dfk VSS 1f
-Cw7 DL VSS 10f
-Cw8 DF VSS 20f
-Cw9 BUS VSS 10f
-Cw27 hold VSS 2f
-Cw28 hold3 VSS 2f
-Cw10 VREF VSS 10f
-Cw11 CNV VSS 5f
-Cw12 CNVB VSS 5f
-Cw13 SMP VSS 5f
-Cw14 SMPB VSS 5f
-Cw15 AZ1 VSS 2f
-Cw16 AZ1B VSS 2f
-Cw17 AZ2 VSS 2f
-Cw18 AZ2B VSS 2f
-Cw19 AZ3 VSS 2f
-Cw20 AZ3B VSS 2f
-Cw21 EN VSS 2f
-Cw22 ENB VSS 2f
-Cw23 STBK VSS 2f
-Cw24 VBN VSS 2f
-Cw25 VBP VSS 2f
-Cw26 CAL VSS 2f
 .ends slice

@@ -16,8 +16,6 @@ XM3 m tb AZB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XM4 m T AZB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD1 P m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD2 P m VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wire, est.
-Cm m VSS 1f
 .ends trim_bit
 
 .subckt trim TOP T0 T1 T2 T3 CAL AZ AZB VDD VSS
@@ -79,6 +77,4 @@ XCT3 TOP x sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * reset while autozeroing
 XR x AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire, est.
-Cx x VSS 1f
 .ends trim

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed twice before circuits existed, by readers who had no part in it and had only
 the requirements and the plan. The first round found DR-1 to DR-10, the second DR-11 to DR-13. The hold that replaced
-re-resolution in the slices (DR-11) changed the architecture, and its own review found DR-14 to DR-16. Each fix is in
-the design; ``docs/review.md`` gives the state of each one now, with the run that shows it.
+re-resolution in the slices (DR-11) changed the architecture, and its own review found DR-14 to DR-16. A review of the
+first whole circuit, by reading its netlists and benches with three short slice transients, found DR-17 to DR-20.
+Each fix is in the design. The second table below gives the state of each finding now, with the run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +96,24 @@ the design; ``docs/review.md`` gives the state of each one now, with the run tha
      - Low
      - slice_delay, offset and azloop take their bias from the bias block on VREF.
      - slice_delay and azloop at every corner.
+   * - DR-17
+     - Slices 3 to 6 started each conversion with their unresolved higher groups at VSS; at the code-63 centre slice 6's top plate fell to -0.32 V before D1 arrived, and its toggle point moved 3.7 to 4.1 mV against static groups at ff 85 C, which calibration (static groups) cannot see.
+     - High
+     - A slice's DF parks at VREF until its bit is latched, so a lower slice's top plate stays between V_T - VREF/64 and V_T + VREF. Each slice's hold ends about 6 ns after its REL, after the bit above has turned its group (the release had fallen inside that step, see the failures log).
+     - topplate: toggle shift near VREF/64 and 63 VREF/64, stepped against static groups, and the top plate's least and most voltage at every corner (rows top_shift, top_floor, top_headroom).
+   * - DR-18
+     - On CLK rising, DL = m AND CNV fell four gates after CNV's driver while the output flip-flops' master opened five gates after it and the slave closed at the same edge; 3 of 36 conversions on inputs the project never used lost 1-bits at the next CLK rise.
+     - High
+     - The word stays at the flip-flops' inputs until their slaves have closed, with margin that survives wire load on CNV and STB.
+     - latch_hold: every code through the CLK rising edge with 0 and 100 fF added on CNV and STB, DOUT read at CLK + 2 ns (row latch_hold); adc reads DOUT just before and after each CLK rising edge (row dout_hold).
+   * - DR-19
+     - The MSB was never held; its own group switching kicked its first stage 30 mV the wrong way, so 3 mV below VREF/2 it decided after its strobe, and its trim (10 against 7 for every other slice) cancelled that race rather than an offset, so it would move with temperature and supply.
+     - High
+     - The MSB is held from CNV until a new first tap of the replica line (REL1), as long as slice 2 is held, so its loops settle before it decides.
+     - lookahead: inputs 1 to 5 mV either side of the MSB toggle point (row msb_decision); drift: the six slices trimmed at 27 C and 1.8 V, then at -40 C, 85 C, 1.7 V and 1.9 V (row drift).
+   * - DR-20
+     - The offset row judged the calibration condition only (higher groups static at VSS, tt's tap times at every corner), so operating-only terms never reached a figure.
+     - Medium
+     - The specification's row stays as it is; the offset bench runs the slice at the corner's own tap times and prints the residual in operating conditions (groups parked and stepped, near VREF/64 and 63 VREF/64) beside it, for the model to take.
+     - offset: residual_op_low_mv, residual_op_high_mv and residual_op_mv beside residual_mv.
+

@@ -48,12 +48,24 @@ def nearest(times, when, what):
     return float(times[index])
 
 
-def figures(time, wave, vdd, vref, levels, sample_times, read_delay=20e-9):
+# reads around the CLK rising edge that follows a conversion (DR-3, DR-18): just before it, and
+# after it once CNV and STB have fallen and the output flip-flops' masters have opened (STB falls
+# 2.7 to 4.3 ns after the crossing and the masters open up to 7.6 ns after it in the latch_hold
+# bench at ff_hot and ss_cold), all of which a read at + 2 ns would come before
+READ_BEFORE = 2e-9
+READ_AFTER = 20e-9
+
+
+def figures(time, wave, vdd, vref, levels, sample_times, read_delay=20e-9,
+            read_before=READ_BEFORE, read_after=READ_AFTER):
     """All the adc bench's figures.
 
     levels are (code, vin) pairs; sample_times the nominal sampling edge (CLK falling) of each
-    level's conversion, in the same order. A level is read twice: just after its DONE and at the
-    next CLK rising edge, when the calibration logic would sample it (the two must agree).
+    level's conversion, in the same order. A level is read just after its DONE, then read_before
+    ahead of the next CLK rising crossing, when the calibration logic samples it, and read_after
+    past that crossing, which must come before the next output strobe (STB rising), the first
+    thing that may change DOUT. dout_hold_errors counts the levels whose word at DONE differs from
+    either later read; the level's code is the one read before the edge.
     """
     if len(levels) != len(sample_times):
         raise MeasureError("one sampling edge per level")
@@ -83,6 +95,7 @@ def figures(time, wave, vdd, vref, levels, sample_times, read_delay=20e-9):
 
     # the levels
     falls = measure.crossings(time, clk, half, "fall")
+    output_strobes = measure.crossings(time, wave["v(xdut.stb)"], half, "rise")
     level_pairs = []
     errors, hold_errors = [], 0
     for (code, vin), nominal in zip(levels, sample_times):
@@ -96,9 +109,17 @@ def figures(time, wave, vdd, vref, levels, sample_times, read_delay=20e-9):
         after = rises[rises > fall]
         if not len(after):
             raise MeasureError("no CLK rising edge after the conversion at %.4g s" % fall)
+        edge = float(after[0])
+        later_strobes = output_strobes[output_strobes > pair[1]]
+        if len(later_strobes) and later_strobes[0] <= edge + read_after:
+            raise MeasureError("the output strobe at %.6g s comes before the read %.3g ns after the CLK"
+                               " rising edge at %.6g s" % (later_strobes[0], read_after * 1e9, edge))
+        if pair[1] + read_delay >= edge - read_before:
+            raise MeasureError("DONE at %.6g s leaves no read before the CLK rising edge" % pair[1])
         at_done = measure.code_at(time, bits, pair[1] + read_delay, vdd)
-        at_read = measure.code_at(time, bits, float(after[0]), vdd)
-        hold_errors += at_done != at_read
+        at_read = measure.code_at(time, bits, edge - read_before, vdd)
+        after_edge = measure.code_at(time, bits, edge + read_after, vdd)
+        hold_errors += at_done != at_read or at_done != after_edge
         expected = measure.ideal_code(vin, vref, BITS)
         if expected != code:
             raise MeasureError("level %g V is not in code %d" % (vin, code))
@@ -110,7 +131,6 @@ def figures(time, wave, vdd, vref, levels, sample_times, read_delay=20e-9):
     # ripple and strobes
     decisions = [wave["v(xdut.xs%d.dr)" % k] for k in range(1, SLICES + 1)]
     strobes = [wave["v(xdut.stb%d)" % k] for k in range(1, SLICES + 1)]
-    output_strobes = measure.crossings(time, wave["v(xdut.stb)"], vdd / 2, "rise")
     windows = []
     for fall, done in level_pairs:
         inside = output_strobes[(output_strobes > fall) & (output_strobes <= done)]

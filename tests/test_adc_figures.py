@@ -14,7 +14,8 @@ PERIOD = 5e-6
 class SyntheticRun:
     """A made-up converter run with known figures, on a 1 ns grid."""
 
-    def __init__(self, codes, latencies, read_codes=None, cal_clocks=3, track_ua=12.0, idle_ua=2.0):
+    def __init__(self, codes, latencies, read_codes=None, cal_clocks=3, track_ua=12.0, idle_ua=2.0,
+                 after_codes=None, after_delay=5e-9):
         self.levels = [(code, (code + 0.5) / 64) for code in codes]
         periods = cal_clocks + 3 + len(codes)
         self.time = np.arange(0, periods * PERIOD + 1e-9, 1e-9)
@@ -45,6 +46,9 @@ class SyntheticRun:
                 code_now[t >= fall + latency] = codes[level]
                 if read_codes is not None:
                     code_now[t >= (index + 1) * PERIOD - 10e-9] = read_codes[level]
+                # a word lost as the strobe falls, after_delay past the CLK rising edge
+                if after_codes is not None:
+                    code_now[t >= (index + 1) * PERIOD + after_delay] = after_codes[level]
         for bit in range(6):
             wave["v(dout%d)" % bit] = np.where((code_now >> bit) & 1, VDD, 0.0)
         for k in range(1, 7):
@@ -86,6 +90,30 @@ class FiguresTest(unittest.TestCase):
         self.assertEqual(found["dout_hold_errors"], 1)
         self.assertEqual(found["code_err_lsb"], 32)
 
+    def test_code_lost_after_the_edge_is_counted(self):
+        # 5 ns past the CLK rising edge, where CNV and STB fall: the read before the edge is
+        # right, the read after it is not
+        run = SyntheticRun([31, 51, 12], [230e-9] * 3, after_codes=[31, 50, 0])
+        found = run.figures()
+        self.assertEqual(found["dout_hold_errors"], 2)
+        self.assertEqual(found["code_err_lsb"], 0)
+
+    def test_read_after_must_follow_the_clearing(self):
+        # a read at + 2 ns comes before a loss at + 5 ns and misses it; one at + 20 ns sees it
+        run = SyntheticRun([31, 51, 12], [230e-9] * 3, after_codes=[31, 50, 12])
+        self.assertEqual(adc_figures.figures(run.time, run.wave, VDD, 1.0, run.levels, run.sample_times,
+                                             read_after=2e-9)["dout_hold_errors"], 0)
+        self.assertEqual(run.figures()["dout_hold_errors"], 1)
+
+    def test_read_after_the_next_strobe_fails(self):
+        # an output strobe 10 ns after the CLK rising edge: a read at + 20 ns could see a new word
+        run = SyntheticRun([31, 32, 0], [230e-9] * 3)
+        edge = (run.sample_times[1] // PERIOD + 1) * PERIOD
+        window = (run.time >= edge + 10e-9) & (run.time < edge + 30e-9)
+        run.wave["v(xdut.stb)"][window] = VDD
+        with self.assertRaisesRegex(MeasureError, "comes before the read"):
+            run.figures()
+
     def test_unfinished_calibration_fails(self):
         run = SyntheticRun([31, 32, 0], [230e-9] * 3)
         run.wave["v(caldone)"][:] = 0.0
@@ -103,8 +131,10 @@ class LevelsFileTest(unittest.TestCase):
     def test_project_levels(self):
         path = os.path.join(os.path.dirname(__file__), "cases", "levels.txt")
         levels = adc_figures.read_levels(path)
-        self.assertEqual([code for code, _ in levels], [0, 1, 7, 8, 15, 16, 23, 31, 32, 33, 40, 47, 48, 55, 62, 63])
-        self.assertAlmostEqual(levels[8][1], 0.5078125)
+        codes = [code for code, _ in levels]
+        self.assertEqual(sorted(codes), [0, 1, 7, 8, 15, 16, 23, 31, 32, 33, 40, 47, 48, 55, 62, 63])
+        self.assertEqual(codes[:3], [0, 63, 1])
+        self.assertAlmostEqual(dict(levels)[32], 0.5078125)
 
     def test_garbled_levels_fail(self):
         handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)

@@ -174,14 +174,26 @@ Fix: each slice's hold ends about 6 ns after its REL (a 60 um res_high_po fall d
 `slice_fdlyl` in `cells/slice.spice`), after the bit above has turned its group. The topplate bench
 gives a shift of -0.33 mV at ff_hot and -0.70 mV at ss_cold (row top_shift, within 1 mV).
 
-## Output word lost before the next clock edge (open)
+## Output word lost before the next clock edge
 
 In the adc bench at ff_hot, with the MSB hold of attempt 1 above, code 55 was right at DONE and
-read as 2 at the next CLK rising edge (dout_hold_errors 1). A first guess blamed the output
-flip-flops' clock phases (the master opening one stage before the slave closed as the strobe
-falls). Attempt 1 gave the slaves the early phases and the masters the late ones; in the adc bench
-that variant lost whole words at tt and ff_hot (code 55 read as 0, dout_hold_errors 1 and 3): all
-six outputs fell together about 1 ns before the bench's CLK crossed, while the saved STB stayed
-high, so the guess was wrong and the variant was withdrawn. The cause is not found. The design as
-committed (no MSB hold, the first flip-flops) gave dout_hold_errors 0 and exact codes at all three
-corners, and the case stays on the pending list (dout_word_loss).
+read as 2 at the next CLK rising edge (dout_hold_errors 1), and a later review converted 12 DC
+inputs the project never used: 3 of 36 words were right at DONE and wrong at the next CLK rise
+(tt 12 as 0 and 51 as 50, ff_hot 51 as 48), only 1-bits falling. Cause (DR-18): on CLK rising, STB
+and CNV fall together, and each output flip-flop's master opened on the same clock edge that
+closed its slave, while DL (m AND CNV) fell up to 0.5 ns before the slave had closed; any wire on
+CNV or STB could tip that race. The latch_hold bench (64 codes, 0 and 100 fF added on CNV and on
+STB, 20 ps steps) lost no word on the old clocking at any corner but found both pass gates on
+together for 0.22 to 0.32 ns.
+
+An earlier attempt gave the slaves the early phases and the masters the late ones and seemed to
+lose whole words in the adc bench (all six outputs falling about 1 ns before the bench's CLK
+crossed, while the saved STB still read high). The latch_hold bench at 20 ps steps does not
+reproduce that, and the adc deck's 200 ns step limit and its co-simulated logic, which can roll
+the analog time back, make an edge's timing in its record untrustworthy there.
+
+Fix: the masters take their own clock from the slaves' clock through an RC fall delay (20 um of
+res_high_po on a 4/4 um lvt gate, `latches_fdly` in `cells/latches.spice`), so each slave closes
+2.0 (ff_hot) to 2.9 ns (ss_cold) before its master opens, whatever the load on CNV and STB (rows
+latch_hold and latch_hold_margin). The adc bench now also reads DOUT 2 ns before and 20 ns after
+each CLK rising edge (at + 2 ns STB has not yet fallen at any corner).
