@@ -65,9 +65,11 @@ XCH x ph sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * four coupling units the offset bench measured even steps of 2.43, 2.56 and 2.26 mV a code at tt,
 * ss_cold and ff_hot; three give 1.84, 1.94 and 1.71 mV, within 0.1 mV over codes 0..7, 7..8
 * and 8..15 (1.5 to 2.5 mV wanted)
-* about 70 units: 9.6 x 9.6 um, 184 fF of area and 7 fF of edge (the kit's cap_mim_m3_1 model,
-* typical: 2.0 fF/um2 and 0.19 fF/um, so 2.76 fF a unit)
-XCA x VSS sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+* In the drawn slice x also has about 75 fF of wiring to VSS (its met2 spine between VSS
+* shields), so the capacitor to VSS is 8 x 8 um, 134 fF (the kit's cap_mim_m3_1 model, typical:
+* 2.0 fF/um2 and 0.19 fF/um), which keeps the extracted node near 90 units: the offset bench on
+* the extracted slice gave 1.83 mV a code at tt, against about 1.5 mV estimated with the 9.6 um one
+XCA x VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * coupling into the top plate, three units
 XCT1 TOP x sky130_fd_pr__cap_mim_m3_1 w=1 l=1

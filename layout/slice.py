@@ -59,7 +59,7 @@ def stage(k, extra=()):
 QUIET = ("Xcomp/ng1", "Xcomp/pg1")  # the first stage's held starving gates, and the top plates
 SPACED = ("o1", "o2", "o3")  # the stages' outputs: empty tracks beside theirs (kicks, load)
 LOW = ("top", "Xcomp/ng1", "Xcomp/pg1")  # quiet nets on the lowest tracks of their channel
-SHIELDED = ("Xcomp/ng1", "Xcomp/pg1")  # quiet nets whose neighbour tracks are on VSS
+SHIELDED = ("Xcomp/ng1", "Xcomp/pg1", "Xtrim/x")  # quiet nets whose neighbour tracks are on VSS
 # Planned blocks, from the capacitors upwards: the comparator's first stage, with its hold
 # capacitors, next to the network's top plate; then stages 2 and 3, each beside its input
 # capacitor, with the decision gate; then the hold and bit logic. So the high-impedance inputs
@@ -345,11 +345,13 @@ class Layout:
         self.devs = devices
         self.conn = {}    # net -> the y of each met1 track or rail that ends on its spine
         self.spine = {}   # net -> x
+        self.segments = []  # (net, y, x0, x1) of every met1 track
         self.tracky = {}  # net -> a point on one of its tracks, for a port's label
 
     # one met1 track from x0 to x1 at y (the drops put their own vias on it)
     def track(self, net, y, x0, x1):
         self.dr.rect("m1", x0 - 0.16, y - 0.13, x1 + 0.16, y + 0.13)
+        self.segments.append((net, y, x0 - 0.16, x1 + 0.16))
         self.tracky.setdefault(net, (x0, y))
         if net in self.spine:
             self.conn.setdefault(net, []).append(y)
@@ -631,7 +633,8 @@ class Layout:
         if drawn != want:
             print("warning: the network's map differs from the schematic:", drawn, want)
         ntr = max(len({u[2] for u in row}) for row in grid)
-        rows = [self.cap_row(units, top, pitch=2.6, exit_right=False, ntr=ntr) for units in grid]
+        rows = [self.cap_row(units, top, pitch=2.6, exit_right=False, ntr=ntr, mesh=True)
+                for units in grid]
 
         def draw(x0, y):
             # top plates: the core rows' met4 straps meet a met4 spine in the gap between the
@@ -646,16 +649,23 @@ class Layout:
             dr.rect("m3", xs - 0.2, y - 1.35, xs + 0.2, y - 0.6)
             dr.sq("via3", xs, y - 1.15, 0.2)
             y -= 1.35 + 1.34           # capm.11: the pad 1.34 from any capm
-            straps = []
+            straps, spans = [], []
             for r in rows:
-                y, ys = r["draw"](x0, y)
+                ytop_r = y
+                y, (ys, yc) = r["draw"](x0, y)
                 straps.append(ys)
+                spans.append((yc, y))
                 y -= 0.5
             dr.rect("m4", xs - 0.2, straps[-2] - 0.2, xs + 0.2, y0 - 1.15 + 0.2)
+            # the spine crosses the bottom plates' tracks under the core rows above the last:
+            # a VSS met2 sheet under it there, tied to the row's VSS track (the first)
+            for yc, ylow in spans[1:-2]:
+                dr.rect("m2", xs - 0.8, ylow + 0.3 - 0.35, xs + 0.8, yc - 1.35 + 0.35)
+                dr.sq("via1", xs, yc - 1.35, 0.15)
             return y, None
         return dict(netsets=[r["netsets"][0] for r in rows] + [{top}], draw=draw)
 
-    def cap_row(self, units, top, pitch, exit_right, ntr=0):
+    def cap_row(self, units, top, pitch, exit_right, ntr=0, mesh=False):
         """Units bottom-aligned in a row; under it one met1 track a net (bottoms, and the
         top where it leaves at the right end of the row)."""
         nets = sorted({u[2] for u in units} | ({top} if exit_right else set()))
@@ -670,6 +680,7 @@ class Layout:
                 slots.append("VSS*")
         ntr = max(ntr, len(slots))
         hmax = max(u[1] for u in units)
+        l_max = hmax
 
         def draw(x0, ytop):
             dr = self.dr
@@ -683,7 +694,15 @@ class Layout:
                     strap.append((x, x + w))
                 x += pitch if pitch else w + 1.6
             ys = y + 0.5
-            if strap:
+            if strap and mesh:
+                # every unit alike: the strap runs on to the middle of the gap past each end
+                # unit, and a short met4 rib stands in every gap beside the row's plates (as
+                # the spine does in the middle gap), so each plate sees top metal on both sides
+                gaps = [strap[0][0] - 0.8] + [b + 0.8 for a, b in strap]
+                for gx in gaps:
+                    dr.rect("m4", gx - 0.2, y - 1.0, gx + 0.2, y + l_max + 0.3)
+                dr.rect("m4", gaps[0] - 0.2, ys - 0.2, gaps[-1] + 0.2, ys + 0.2)
+            elif strap:
                 xa, xb = strap[0][0] + 0.3, strap[-1][1] - 0.3
                 if exit_right:
                     # the top net goes down at a met3 strip 1.6 past the last capm
@@ -706,7 +725,7 @@ class Layout:
                 if n == "VSS*":
                     xs = [sx for sx, m in stubs if m in slots[max(0, i - 1):i + 2]]
                     self.track("VSS", y - 1.35 - i * 0.44, self.spine["VSS"], max(xs))
-            return y - 1.35 - (ntr - 1) * 0.44 - 0.13 - 0.3, ys
+            return y - 1.35 - (ntr - 1) * 0.44 - 0.13 - 0.3, (ys, y)
         return dict(netsets=[set(nets)], draw=draw)
 
     # ------------------------------------------------ spines and ports
@@ -718,6 +737,21 @@ class Layout:
             self.dr.rect("m2", x - 0.13, min(ys) - 0.16, x + 0.13, max(ys) + 0.16)
             for y in ys:
                 self.dr.sq("via1", x, y, 0.15)
+            if net in SHIELDED:
+                self.shield_spine(min(ys) - 0.16, max(ys) + 0.16, x)
+
+    def shield_spine(self, y0, y1, x):
+        """VSS met2 in the empty slots beside a shielded net's spine, tied down at every VSS track
+        that crosses it. A long spine beside another net's coupled that net into the trim node
+        (11 fF from the half-step plate's spine, four times the half step's own unit)."""
+        for sx in (x - DROP, x + DROP):
+            ties = [y for net, y, a, b in self.segments
+                    if net == "VSS" and y0 + 0.2 <= y <= y1 - 0.2 and a <= sx - 0.2 and b >= sx + 0.2]
+            if not ties:
+                continue
+            self.dr.rect("m2", sx - 0.13, y0, sx + 0.13, y1)
+            for y in ties:
+                self.dr.sq("via1", sx, y, 0.15)
 
     def draw_ports(self):
         xfree = self.x0
