@@ -11,6 +11,7 @@ runs every conversion; only the input source changes between them.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -30,6 +31,7 @@ TOLERANCE = 2.5e-6
 PROBES = [-30e-6, -10e-6, -3e-6, -1e-6, 1e-6, 3e-6, 10e-6, 30e-6]
 KICK_PROBES = [-5e-3, -3e-3, -2e-3, -1e-3, 1e-3, 2e-3, 3e-3, 5e-3]
 NEAR = 30e-6
+PROBE_SESSIONS = 4
 
 
 def deck(env):
@@ -103,16 +105,31 @@ def main():
 
     session = Ngspice("lookahead.sp", folder)
     converter = Converter(session, vdd)
+    helpers = []
     try:
         toggle = measure.bisect(lambda vin: converter.convert(vin) >> 5 == 1,
                                 vref / 2 - SEARCH, vref / 2 + SEARCH, TOLERANCE)
-        for offset in PROBES:
-            converter.convert(toggle + offset)
-        kick = {offset: converter.convert(toggle + offset) for offset in KICK_PROBES}
+
+        # The probes are independent conversions: they run in PROBE_SESSIONS sessions side by
+        # side, since this bench is the last whole-circuit run of the sign-off to end.
+        helpers = [Converter(Ngspice("lookahead.sp", folder, log="probes%d.log" % index), vdd)
+                   for index in range(1, PROBE_SESSIONS)]
+        workers = [converter] + helpers
+        offsets = PROBES + KICK_PROBES
+        shares = [offsets[index::len(workers)] for index in range(len(workers))]
+        with ThreadPoolExecutor(len(workers)) as pool:
+            done = list(pool.map(lambda job: [(offset, job[0].convert(toggle + offset)) for offset in job[1]],
+                                 zip(workers, shares)))
+        probed = dict(pair for share in done for pair in share)
+        kick = {offset: probed[offset] for offset in KICK_PROBES}
+        for worker in helpers:
+            converter.codes.update(worker.codes)
+            converter.latency = max(converter.latency, worker.latency)
     except (measure.MeasureError, SessionError) as error:
-        session.close()
         sys.exit("lookahead: %s" % error)
-    session.close()
+    finally:
+        for worker in [converter] + helpers:
+            worker.session.close()
 
     # within microvolts of the MSB threshold either neighbour code is right
     near = {vin: code for vin, code in converter.codes.items() if abs(vin - toggle) <= NEAR + 1e-9}

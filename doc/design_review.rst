@@ -80,7 +80,7 @@ Each fix is in the design. The second table below gives the state of each findin
      - Unit-capacitor mismatch reaches no figure: the model takes exact 32:16:8:4:2:1 groups, and the offset bench toggles slice 6 at VREF/64, where the other groups barely count. Near mid-scale a unit mismatch of sigma moves a threshold by VREF x sigma/16, and calibration at VREF/64 cannot remove it; the 1.5 mV budget needs units matched to 0.8 %.
      - Medium
      - The group ratios are measured in a block run of the network with fixed-seed mismatch on every unit capacitor, at each corner; the model takes those ratios and reports DNL and SNDR for the worst seed.
-     - Not built yet: the model and the ratio run are on the pending list (cap_ratio_mismatch).
+     - cap_ratio: the six ratios of one slice's network over 20 seeds at every corner, the worst code-boundary error (row cap_thresholds); the model that takes them is not built yet.
    * - DR-14
      - The trim plates charge node x from VSS; at code 0 they pull it to about -1.2 V at ff_hot, where the reset switch and its junction clamp it. Codes 0 to 3 then move the threshold by 0.2 to 0.5 mV each and the step from 7 to 8 reaches 5.4 mV, so a search ending beside mid-range can leave -4.8 mV, and the offset bench, printing only the average step, cannot see it.
      - High
@@ -117,3 +117,90 @@ Each fix is in the design. The second table below gives the state of each findin
      - The specification's row stays as it is; the offset bench runs the slice at the corner's own tap times and prints the residual in operating conditions (groups parked and stepped, near VREF/64 and 63 VREF/64) beside it, for the model to take.
      - offset: residual_op_low_mv, residual_op_high_mv and residual_op_mv beside residual_mv.
 
+
+Runs at the crossings of the ranges
+-----------------------------------
+
+``make crossings`` runs each block's shortest bench once, with no mismatch, at four crossings that
+the specification's ranges allow, from ``benches/crossings.toml``, which CI does not run:
+ff_lowv_hot (ff, 1.7 V, 85 C, res and cap low), ff_lowv_cold (ff, 1.7 V, -40 C, res and cap low),
+ss_passive_low (ss, 1.7 V, -40 C, res and cap low) and ff_passive_high (ff, 1.9 V, 85 C, res and cap
+high). It was run once, on 2026-12-24 from 16:33 to 16:42 UTC, on the schematic as it stood then:
+the MSB hold and the parked groups in, the estimated wire loads already out, before the release
+delay, the output flip-flops' split clocks and the drawn slice. All 28 runs finished and no bench
+failed. The topplate and latch_hold benches were added to the target afterwards and have not been
+run there, and the target has not been run on the extracted slice (pending: corner_crossings).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (project row)
+     - ff_lowv_hot
+     - ff_lowv_cold
+     - ss_passive_low
+     - ff_passive_high
+   * - azloop.starve_margin_mv (>= 0)
+     - 362.75
+     - 467.67
+     - 512.32
+     - 368.87
+   * - azloop.pm_deg (>= 60)
+     - 79.77
+     - 76.66
+     - 74.22
+     - 84.86
+   * - switches.ron_max_kohm (<= 5)
+     - 1.66
+     - 1.34
+     - 3.64
+     - 1.22
+   * - ladder.tap_err_mv, nominal only (<= 1)
+     - 0.106
+     - 0.055
+     - 0.085
+     - 0.076
+   * - offset.trim_step_mv (1.5 to 2.5)
+     - 1.531
+     - 1.548
+     - 1.552
+     - 2.085
+   * - offset.step_min_mv (>= 1.5)
+     - 1.509
+     - 1.531
+     - 1.531
+     - 1.982
+   * - offset.step_max_mv (<= 2.5)
+     - 1.656
+     - 1.554
+     - 1.554
+     - 2.281
+   * - offset.residual_mv (within 4)
+     - -0.19
+     - -0.32
+     - -0.14
+     - -0.46
+   * - offset.residual_op_mv (printed)
+     - -0.78
+     - -0.66
+     - -0.98
+     - -0.75
+   * - slice_delay.slice_delay_ns (<= 35)
+     - 15.6
+     - 13.0
+     - 13.9
+     - 19.2
+   * - timing.done_ns (printed)
+     - 247.6
+     - 247.8
+     - 248.1
+     - 328.7
+   * - cap_ratio.threshold_err_mv, nominal only (<= 1.5)
+     - 0.013
+     - 0.000
+     - 0.000
+     - 0.008
+
+At 1.7 V the trim step sits on its 1.5 mV floor (1.509 mV at ff_lowv_hot, inside the bench's
+0.08 mV resolution of each toggle point), and at ff_passive_high the replica line is about a third
+slower than at the other crossings (41.9 ns a tap). Both are recorded, not mended: the drawn slice
+changed the trim node's capacitance since, and the crossings are to be run again on it.

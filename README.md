@@ -10,9 +10,10 @@ comparator per bit, each behind its own 64-unit switched MIM network whose group
 bits' decisions switch, after the MSB-2 and MSB-3 generation circuits of "ADC and DAC Design
 Based on Classical Mathematics" (doctoral dissertation, Gunma University, 2023), Part 1,
 Chapters 3 to 5. All six slices are one cell with their group inputs tied. Each slice latches
-its own decision at its own tap of a replica line of comparator stages, and each slice below
-the MSB is held until the slice above it has latched, so the decisions ripple MSB to LSB with
-no clock. At start-up a small SystemVerilog block trims each comparator's offset by a
+its own decision at its own tap of a replica line of comparator stages and is held until the
+tap before it (the line's first tap for the MSB, the slice above's strobe for the others), so
+the decisions ripple MSB to LSB with no clock. A slice's group in the lower slices waits at VREF
+until its bit is latched. At start-up a small SystemVerilog block trims each comparator's offset by a
 successive search against a switched resistor ladder.
 
 ## Block diagram
@@ -24,10 +25,10 @@ VIN ────┐ sampler (TG)            VREF ─┬─ ladder (res_high_po, 
    ┌──────────────────┼────────────────┬────────────────┬──────── ... ───────┐
    │ slice 1 (MSB)     │ slice 2         │ slice 3         │      slice 6 (LSB) │  each: 64-unit MIM network,
    │ g1=1              │ g1=D1 g2=1      │ g1=D1 g2=D2 g3=1│ g1..5=D1..5 g6=1   │  its switches, 4-bit trim,
-   │ REL=VDD           │ REL=STB1        │ REL=STB2        │ REL=STB5           │  3-stage autozeroed comparator,
+   │ REL=REL1          │ REL=STB1        │ REL=STB2        │ REL=STB5           │  3-stage autozeroed comparator,
    └──── DF1 ──────────┴──── DF2 ────────┴──── DF3 ... ────┴────────────────────┘  bit latch on its own STBk
    DL1..DL6 ──► output flip-flops (on STB) ──► DOUT[5:0], DONE
-   CLK ──► timing (replica line) ──► EN AZ1 AZ2 AZ3 SMP CNV STB1..STB6 STB DONE
+   CLK ──► timing (replica line) ──► EN AZ1 AZ2 AZ3 SMP CNV REL1 STB1..STB6 STB DONE
    bias ──► VBN VBP                cal_ctrl (SystemVerilog) ──► CAL TAP[5:0] TRIMk[3:0] CAL_DONE
 ```
 
@@ -41,6 +42,7 @@ VIN ────┐ sampler (TG)            VREF ─┬─ ladder (res_high_po, 
 | bias | `cells/bias.spice` |
 | top | `cells/itaso.spice` |
 | calibration logic | `rtl/cal_ctrl.sv` |
+| slice layout (gdstk; the GDS goes to `build/gds/`) | `layout/slice.py` |
 | sizing tables (gm/ID, starved-inverter delay, switch R_on, res_high_po) | `sizing/tables.py` writes `sizing/tables/*.csv` |
 
 ## Results

@@ -197,3 +197,42 @@ res_high_po on a 4/4 um lvt gate, `latches_fdly` in `cells/latches.spice`), so e
 2.0 (ff_hot) to 2.9 ns (ss_cold) before its master opens, whatever the load on CNV and STB (rows
 latch_hold and latch_hold_margin). The adc bench now also reads DOUT 2 ns before and 20 ns after
 each CLK rising edge (at + 2 ns STB has not yet fallen at any corner).
+
+## Trim half step five times too large in the drawn slice
+
+On the first extracted slice the offset bench at tt found a residual of 3.58 mV after the trim
+search, against 0.25 mV on the schematic. The extraction held 11.2 fF between the half-step
+plate's net (ph) and the trim node x, beside the 2.65 fF unit that should carry the half step:
+the two nets' met2 spines ran side by side the height of the slice, one empty slot apart. The
+search, which runs with the half step in, then centred the threshold two codes away from where it
+sits once CAL falls. Fix: the layout script draws VSS met2 in the slots beside the spine of node x,
+tied to every VSS track that crosses it (`shield_spine` in `layout/slice.py`). Node x then carries
+about 75 fF of wiring to VSS, so its capacitor to VSS shrank from 9.6 to 8 um a side to keep the
+step: 1.83 mV a code and a residual of -0.32 mV at tt on the extracted slice (offset bench).
+
+## Network ratios in the drawn slice
+
+The cap_ratio bench on the first extracted slice gave a worst code-boundary error of 3.10 mV with
+no mismatch (r6 2.9 % high, mid-scale -1.77 mV), against a 1.5 mV budget. The wiring between the
+top plate and each group's bottom-plate net was 0.21 fF a unit on group 1 and 0.30 to 0.31 fF on
+groups 5 and 6 and the dummy: the end units of each row saw the top strap on one side only, the
+central top spine ran beside the middle units and over the bottom-plate tracks, and the tracks of
+later-sorted nets sat nearer the next row's top plates. Attempt 1 runs the strap past the end
+units, puts a met4 rib on the top net in every gap and a VSS met2 sheet under the spine's
+crossings: 1.88 mV, and the slice still passes its own configuration. Attempt 2 added
+equal-depth bottom-plate stubs and a VSS track under each row: 1.26 mV, but the slice's delay at
+ss_cold rose to 35.46 ns against its 35 ns row, because the ratio error had been adding about
+1.8 mV of overdrive to the MSB's half-LSB input there (about 1 ns a mV). Attempt 1 stands; the row
+cap_thresholds is on the pending list.
+
+## The drawn slice decides more slowly
+
+The slice_delay bench gave 31.4 / 34.9 / 29.0 ns (tt / ss_cold / ff_hot) on the extracted slice
+against 20.4 / 22.8 / 25.4 ns on the schematic without wire loads; the first drawings reached 42 to
+150 ns, some with wrong decisions. Coupling onto the top plate from AZ1 and AZ1B, kicks onto the
+held starving gate ng1 and long hold lines gave the comparator sub-mV offsets at which half an LSB
+of overdrive decides late. The layout script now keeps the comparator's coupling capacitors in its
+own block beside each stage, gives the high-impedance nets grounded or empty neighbour tracks,
+matches the autozero switches' drops, and spaces the channel tracks 0.9 um apart. Parallel units
+are drawn as fingers, not as one wide device: the kit's models are binned by width, and one wide
+device moved the comparator's operating point by 23 mV (azloop's op_agree_mv).
