@@ -118,6 +118,77 @@ Each fix is in the design. The second table below gives the state of each findin
      - offset: residual_op_low_mv, residual_op_high_mv and residual_op_mv beside residual_mv.
 
 
+State of each finding
+---------------------
+
+Figures come from the CI run of 2026-12-24 (commit 77610f4) on the extracted slice unless they say
+schematic; three figures are tt / ss_cold / ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Id
+     - Run
+     - State
+   * - DR-1
+     - adc: trims found per slice
+     - Met: trims 7,7,7,7,7,7 / 5,5,5,5,5,3 / 9,8,8,8,8,8, none at an end code.
+   * - DR-2
+     - adc: power_uw, track_ua
+     - Met: 52.6 / 38.6 / 83.1 uW (120 at tt), track_ua 44.9 at tt.
+   * - DR-3
+     - adc: dout_hold_errors (row dout_hold)
+     - Open: 0 / 2 / 1; whole words fall in one time step at the CLK edge, see DR-18.
+   * - DR-4
+     - switches (row switch_ron), schematic
+     - Met: 1.55 / 3.64 / 1.22 kOhm; codes 62 and 63 exact at ss_cold.
+   * - DR-5
+     - azloop (row starve_margin)
+     - Met: 433 / 515 / 367 mV.
+   * - DR-6
+     - adc (row latency)
+     - Met: 284.9 / 313.6 / 261.1 ns against 400, with the MSB's extra tap.
+   * - DR-7
+     - adc (row strobe_margin)
+     - Open: -40.8 / -96.0 / -37.9 ns; the drawn comparator decides more slowly than the replica line assumes (failures log).
+   * - DR-8
+     - offset (rows trim_step, trim_even_min, trim_even_max)
+     - Met: 1.78 / 1.92 / 1.61 mV a code, segments 1.59 to 1.97 mV; no end code over 40 seeds.
+   * - DR-9
+     - adc: sim_minutes; CI wall time
+     - 68.6 / 72.6 / 70.0 minutes a corner on the extracted slice (limit 105); the whole CI run about 105 minutes.
+   * - DR-10
+     - ladder (row ladder_taps), schematic
+     - Met at tt: 0.08 to 0.36 mV over 20 seeds.
+   * - DR-11
+     - lookahead (row major_carry)
+     - Runs at tt on the extracted slice in the same CI run.
+   * - DR-12
+     - adc (row codes_exact)
+     - Open on the extracted slice: code 15 reads 16 at every corner (within the specification's 1 LSB), after the late decisions of DR-7.
+   * - DR-13
+     - cap_ratio (row cap_thresholds)
+     - Open: 1.60 to 2.59 mV at tt over 20 seeds against 1.5 mV; the drawn network's wiring is not proportional to the groups (failures log).
+   * - DR-14
+     - offset (rows trim_even_min, trim_even_max)
+     - Met, as DR-8.
+   * - DR-15, DR-16
+     - offset, slice_delay, azloop
+     - Fixed in the benches; the offset bench now replays the timing block's own edges at each corner.
+   * - DR-17
+     - topplate (rows top_shift, top_floor, top_headroom)
+     - Top plate inside the rails: 0.557 to 1.375 V at tt, least 0.522 V, headroom at least 248 mV. Shift open: -1.48 / -1.14 / -1.55 mV against 1 mV (schematic after the release delay: -0.33 at ff_hot, -0.70 at ss_cold).
+   * - DR-18
+     - latch_hold (rows latch_hold, latch_hold_margin), schematic; adc reads around the CLK edge
+     - Met in latch_hold: no word lost over 64 codes and four loads, 2.39 / 2.92 / 2.03 ns from slave closing to master opening. The adc bench still loses whole words (DR-3).
+   * - DR-19
+     - lookahead (row msb_decision); drift (row drift)
+     - MSB held to the line's first tap; its trim is now the other slices' (7 at tt). Drift open on the extracted slice: 4.06 mV (schematic 0.38 mV).
+   * - DR-20
+     - offset: residual_op_mv beside residual_mv
+     - Printed: -2.74 to -0.20 mV (ss_cold) and -2.29 to -0.60 mV (ff_hot) over 20 seeds, against a calibration-condition residual of -0.96 to 0.79 mV.
+
 Runs at the crossings of the ranges
 -----------------------------------
 

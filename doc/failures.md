@@ -198,6 +198,12 @@ res_high_po on a 4/4 um lvt gate, `latches_fdly` in `cells/latches.spice`), so e
 latch_hold and latch_hold_margin). The adc bench now also reads DOUT 2 ns before and 20 ns after
 each CLK rising edge (at + 2 ns STB has not yet fallen at any corner).
 
+Still open: on the extracted slice the adc bench lost the word 63 at ff_hot and two words at
+ss_cold in the CI run of 2026-12-24, all six outputs falling together within one time step while
+CLK and STB had not moved, as in the earlier record (row dout_hold, pending). A scratch run at
+reltol 3e-3 lost three such words at tt. The latch_hold bench, whose 20 ps steps cover the edge,
+never loses one, so the adc deck's steps around the edge are suspected; it is not shown.
+
 ## Trim half step five times too large in the drawn slice
 
 On the first extracted slice the offset bench at tt found a residual of 3.58 mV after the trim
@@ -236,3 +242,9 @@ own block beside each stage, gives the high-impedance nets grounded or empty nei
 matches the autozero switches' drops, and spaces the channel tracks 0.9 um apart. Parallel units
 are drawn as fingers, not as one wide device: the kit's models are binned by width, and one wide
 device moved the comparator's operating point by 23 mV (azloop's op_agree_mv).
+
+Still open: in the adc bench on the extracted slice the comparators of slices 2, 3 and 5 turned 25
+to 96 ns after their own strobes on some conversions (strobe_margin_ns -40.8 / -96.0 / -37.9 at
+tt / ss_cold / ff_hot), and the code-15 centre read 16 at every corner. The replica line's taps
+(about 36 ns at tt) were set for the schematic's 20 to 25 ns decisions (rows strobe_margin and
+codes_exact, pending).
