@@ -25,6 +25,7 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from itaso import cap_ratio as cr  # noqa: E402
+from itaso.session import signoff_environment  # noqa: E402
 
 GROUPS = cr.GROUPS
 # the two inputs of the all-VSS pattern: 0 V less and plus this much (V)
@@ -185,14 +186,7 @@ def analyse(text, runs, vref):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vref = float(os.environ.get("SIGNOFF_VREF") or 1.0)
-    except (KeyError, ValueError) as error:
-        sys.exit("cap_ratio: missing or bad signoff environment: %s" % error)
+    folder, header, netlist, vdd, _, vref = signoff_environment("cap_ratio")
     start = time.time()
     runs = conversions(vref)
     deck = write_deck(folder, header, netlist, vdd, runs)

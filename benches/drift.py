@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from itaso import offset_search as search  # noqa: E402
 from itaso import slice_deck  # noqa: E402
 from itaso.measure import MeasureError  # noqa: E402
-from itaso.session import SessionError  # noqa: E402
+from itaso.session import SessionError, signoff_environment  # noqa: E402
 
 TOLERANCE_MV = 0.1
 BRACKET_MV = 1.0
@@ -43,15 +43,7 @@ def drift_of(k, folder, header, netlist, vdd, vref, temp):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        vref = float(os.environ.get("SIGNOFF_VREF") or 1.0)
-    except (KeyError, ValueError) as error:
-        sys.exit("drift: missing or bad signoff environment: %s" % error)
+    folder, header, netlist, vdd, temp, vref = signoff_environment("drift")
     points_all = []
     conversions = 0
     try:

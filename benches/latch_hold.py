@@ -41,7 +41,7 @@ sys.path.insert(0, ROOT)
 
 from itaso import latch_figures, measure  # noqa: E402
 from itaso.measure import MeasureError  # noqa: E402
-from itaso.session import Ngspice, SessionError  # noqa: E402
+from itaso.session import Ngspice, SessionError, signoff_environment  # noqa: E402
 
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -261,13 +261,7 @@ def measure_run(path, names, gates, vdd, codes_run, stop):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        sys.exit("latch_hold: missing or bad signoff environment: %s" % error)
+    folder, header, netlist, vdd, _, _ = signoff_environment("latch_hold")
     started = clock.time()
     try:
         with open(netlist) as handle:

@@ -17,7 +17,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from itaso import offset_search as search  # noqa: E402
 from itaso import slice_deck  # noqa: E402
 from itaso.measure import MeasureError  # noqa: E402
-from itaso.session import SessionError  # noqa: E402
+from itaso.session import SessionError, signoff_environment  # noqa: E402
 
 LSB_SLICE = 6
 TOLERANCE_MV = 0.08
@@ -25,15 +25,7 @@ BRACKET_MV = 2.0
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        vref = float(os.environ.get("SIGNOFF_VREF") or 1.0)
-    except (KeyError, ValueError) as error:
-        sys.exit("offset: missing or bad signoff environment: %s" % error)
+    folder, header, netlist, vdd, temp, vref = signoff_environment("offset")
     start = time.time()
     low_nominal, high_nominal = vref / 64, vref * 63 / 64
     bench = None

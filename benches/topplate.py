@@ -17,7 +17,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from itaso import offset_search as search  # noqa: E402
 from itaso import slice_deck  # noqa: E402
 from itaso.measure import MeasureError  # noqa: E402
-from itaso.session import SessionError  # noqa: E402
+from itaso.session import SessionError, signoff_environment  # noqa: E402
 
 LSB_SLICE = 6
 TOLERANCE_MV = 0.05
@@ -25,15 +25,7 @@ BRACKET_MV = 1.0
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        vref = float(os.environ.get("SIGNOFF_VREF") or 1.0)
-    except (KeyError, ValueError) as error:
-        sys.exit("topplate: missing or bad signoff environment: %s" % error)
+    folder, header, netlist, vdd, temp, vref = signoff_environment("topplate")
     ends = {"low": (vref / 64, [0] * 5), "high": (vref * 63 / 64, [1] * 5)}
     found = {}
     bench = None

@@ -2,6 +2,21 @@
 
 import os
 import subprocess
+from collections import namedtuple
+
+Signoff = namedtuple("Signoff", "folder header netlist vdd temp vref")
+
+
+def signoff_environment(bench, environ=None):
+    """The run folder, header, netlist, supply, temperature and reference that signoff gives a
+    command bench. A missing or garbled one ends the bench with its name in the message."""
+    environ = os.environ if environ is None else environ
+    try:
+        return Signoff(environ["SIGNOFF_DIR"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
+                       float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]),
+                       float(environ.get("SIGNOFF_VREF") or 1.0))
+    except (KeyError, ValueError) as error:
+        raise SystemExit("%s: missing or bad signoff environment: %s" % (bench, error))
 
 
 class SessionError(RuntimeError):
