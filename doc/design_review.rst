@@ -163,7 +163,7 @@ schematic; three figures are tt / ss_cold / ff_hot.
      - Met at tt: 0.08 to 0.36 mV over 20 seeds.
    * - DR-11
      - lookahead (row major_carry)
-     - Runs at tt on the extracted slice in the same CI run.
+     - Met at tt: 14 conversions within 30 uV of the MSB toggle point, codes 31 and 32 only.
    * - DR-12
      - adc (row codes_exact)
      - Open on the extracted slice: code 15 reads 16 at every corner (within the specification's 1 LSB), after the late decisions of DR-7.
@@ -184,7 +184,7 @@ schematic; three figures are tt / ss_cold / ff_hot.
      - Met in latch_hold: no word lost over 64 codes and four loads, 2.39 / 2.92 / 2.03 ns from slave closing to master opening. The adc bench still loses whole words (DR-3).
    * - DR-19
      - lookahead (row msb_decision); drift (row drift)
-     - MSB held to the line's first tap; its trim is now the other slices' (7 at tt). Drift open on the extracted slice: 4.06 mV (schematic 0.38 mV).
+     - MSB held to the line's first tap; its trim is now the other slices' (7 at tt), and 1 to 5 mV either side of its toggle point all 8 decisions follow the input (row msb_decision met, msb_kick closed). Drift open on the extracted slice: 4.06 mV (schematic 0.38 mV).
    * - DR-20
      - offset: residual_op_mv beside residual_mv
      - Printed: -2.74 to -0.20 mV (ss_cold) and -2.29 to -0.60 mV (ff_hot) over 20 seeds, against a calibration-condition residual of -0.96 to 0.79 mV.

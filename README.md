@@ -80,12 +80,13 @@ DRC (KLayout and Magic), LVS (337 devices, 33 ports) and its delay row in a sepa
 | starving-device margin vds - vdsat (mV) | >= 0 (project, DR-5) | 433.4 | 514.6 | 366.6 | extracted slice, azloop |
 | switch R_on at 0, 0.5, 1.0 V, worst (kOhm) | <= 5 (project, DR-4) | 1.55 | 3.64 | 1.22 | schematic, switches |
 | ladder tap error, 20 seeds (mV) | <= 1 (project, DR-10) | 0.36 | | | schematic, ladder |
+| conversions within 30 uV of the MSB toggle point: distance from 31 or 32 (LSB) | <= 1 (project, DR-11) | 0 (14 conversions) | | | extracted slice, lookahead |
+| MSB decisions on the wrong side 1 to 5 mV from its toggle point, trims at mid code | 0 (project, DR-19) | 0 (8 conversions) | | | extracted slice, lookahead |
 | slice delay at half an LSB from its release (ns) | <= 35 (plan) | 31.4 | 34.9 | 29.0 | extracted slice, slice_delay of `signoff/slice.toml` |
 
 The azloop bench opens each stage's loop in a copy of the comparator on the schematic and checks
 that its operating point agrees with the extracted slice beside it (op_agree_mv). Empty cells were
-not yet reported when this table was written; `signoff run` prints every figure. The look-ahead
-rows (major_carry, msb_decision) run at tt on the extracted slice in the same run.
+not yet reported when this table was written; `signoff run` prints every figure.
 
 ## Set up and run
 

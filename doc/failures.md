@@ -146,9 +146,9 @@ release added a large, corner-dependent offset. It was withdrawn.
 Fix: the replica line has one more tap at its head, REL1, and the MSB slice is held from CNV until
 it, about 36 ns at tt, as long as slice 2 is held (`cells/timing.spice`, `cells/itaso.spice`). Every
 slice now decides once from its release, against latched higher bits. The latency grows by one tap.
-The look-ahead bench converts inputs 1 to 5 mV either side of the MSB toggle point (row
-msb_decision), and the drift bench holds the six trimmed thresholds over temperature and supply
-(row drift).
+On the extracted slice the look-ahead bench found every one of 8 conversions 1 to 5 mV either
+side of the MSB toggle point on the input's side (row msb_decision), and the adc bench found the
+MSB's trim at 7 like the others at tt (CI run of 2026-12-24).
 
 ## Lower slices' top plate below VSS near full scale
 

@@ -11,7 +11,7 @@ after the next CLK rising edge, when the calibration logic reads it.
 
 | condition | value | where it comes from |
 |---|---|---|
-| CLK low time, least | 0.5 us | DONE must rise before CLK does: the worst latency is under 0.4 us at every corner (adc bench, row latency), and a low phase shorter than about 0.3 us gives no DONE, so DOUT keeps the previous word |
+| CLK low time, least | 0.5 us | DONE must rise before CLK does: the latency is 261 to 314 ns over the three corners (adc bench on the extracted slice, CI run of 2026-12-24), and a low phase shorter than that gives no DONE, so DOUT keeps the previous word |
 | CLK high time, least | 1.2 us | the shortest high phase any bench runs (lookahead bench: BUS and the autozero loops settle within it); the plan's 1 us is not shown by a run |
 | CLK edges | 2 ns, through a kit buf_2 | every whole-circuit bench |
 | rate | 200 kS/s, 50 % duty | adc bench |
@@ -20,7 +20,7 @@ after the next CLK rising edge, when the calibration logic reads it.
 
 VREF is taken from the bench at 1.0 V. Every bench drives it through 20 Ohm from an ideal source,
 with no decoupling capacitor on the VREF pin beyond the wiring. VREF supplies the group switches'
-charge at each decision (1.4 uW average at tt, 200 kS/s, adc bench), the bias block's reference
+charge at each decision (1.7 uW average at tt, 200 kS/s, adc bench on the extracted slice), the bias block's reference
 current, and the ladder's 4 to 5 uA while CAL is high. A source of higher impedance, or one with
 local decoupling in place of the 20 Ohm, has not been simulated.
 
