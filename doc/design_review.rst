@@ -157,7 +157,7 @@ schematic; three figures are tt / ss_cold / ff_hot.
      - Met: 1.78 / 1.92 / 1.61 mV a code, segments 1.59 to 1.97 mV; no end code over 40 seeds.
    * - DR-9
      - adc: sim_minutes; CI wall time
-     - 68.6 / 72.6 / 70.0 minutes a corner on the extracted slice (limit 105); the whole CI run about 105 minutes.
+     - 68.6 / 72.6 / 70.0 minutes a corner on the extracted slice (limit 105); the whole CI run 97 minutes.
    * - DR-10
      - ladder (row ladder_taps), schematic
      - Met at tt: 0.08 to 0.36 mV over 20 seeds.

@@ -103,7 +103,7 @@ make test
 `make test` runs the project's unit tests, draws the slice (`make layout`, gdstk), then runs
 `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. On 8 cores the
 whole-circuit transient on the extracted slice takes 69 to 73 minutes a corner, and the whole run
-about 105 minutes (CI, 2026-12-24), against the 30 minutes aimed at. `.ci/run` installs what is
+97 minutes (CI, 2026-12-24), against the 30 minutes aimed at. `.ci/run` installs what is
 missing and runs the same two commands. `make crossings` runs each block's shortest bench at the
 crossings of the ranges, outside CI.
 
