@@ -175,7 +175,7 @@ schematic; three figures are tt / ss_cold / ff_hot.
      - Met, as DR-8.
    * - DR-15, DR-16
      - offset, slice_delay, azloop
-     - Fixed in the benches; the offset bench now replays the timing block's own edges at each corner.
+     - Fixed in the benches; the offset bench now replays the timing block's own edges at each corner from PWL sources, and drives the higher groups from a behavioural source through a kit buffer (pending: slice_bench_drive).
    * - DR-17
      - topplate (rows top_shift, top_floor, top_headroom)
      - Top plate inside the rails: 0.557 to 1.375 V at tt, least 0.522 V, headroom at least 248 mV. Shift open: -1.48 / -1.14 / -1.55 mV against 1 mV (schematic after the release delay: -0.33 at ff_hot, -0.70 at ss_cold).
