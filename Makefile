@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test unit rtl tables layout signoff pending clean crossings
+.PHONY: all test unit rtl tables layout signoff pending clean crossings datasheet
 
 all: rtl
 
@@ -54,6 +54,13 @@ crossings:
 	    if [ -f $$log ]; then echo "== bench log $$log" >> $$out; cat $$log >> $$out; fi; \
 	  done'
 	@$(PYTHON) benches/crossings_summary.py build/crossings benches/crossings.toml
+
+# the datasheet's table and curves from a finished run of signoff/itaso.toml, named in them
+RUN ?= build/signoff/itaso
+RUN_NAME ?= signoff run of $(shell date -u +%Y-%m-%d)
+datasheet:
+	$(PYTHON) doc/plots/datasheet_table.py $(RUN) "$(RUN_NAME)"
+	$(PYTHON) doc/plots/datasheet_plots.py $(RUN) "$(RUN_NAME)"
 
 clean:
 	rm -rf build

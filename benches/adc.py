@@ -13,7 +13,9 @@ import time as clock
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from itaso import adc_figures, measure  # noqa: E402
+from itaso import adc_figures, measure, model_params, wiring  # noqa: E402
+from itaso.session import signoff_environment  # noqa: E402
+from model import converter  # noqa: E402
 
 PERIOD = 5e-6
 CLK_DELAY = 1e-6
@@ -94,6 +96,27 @@ def deck(env, levels):
     return "\n".join(lines) + "\n", samples, stop
 
 
+def agreement(folder, levels, found, vdd, vref):
+    """The model's codes for the levels and their worst difference from the transistor codes.
+
+    The model runs at this corner on the same netlist with the trims found in the transient, and
+    without noise, as the transient's devices are silent.
+    """
+    trims = [found["trim%d" % k] for k in range(1, adc_figures.SLICES + 1)]
+    signoff = signoff_environment("adc")
+    try:
+        values, _ = model_params.parameters(os.path.join(folder, "model"), signoff.header, signoff.netlist,
+                                            vdd, vref, signoff.temp, trims=trims, noise=False)
+        groups = wiring.read(os.path.join(ROOT, "cells/itaso.spice"))
+        params = converter.Parameters.from_values(values, groups)
+        model_codes = converter.convert(params, [vin for _, vin in levels])
+        agree, codes = adc_figures.model_agreement(levels, found, model_codes)
+    except (model_params.ParameterError, converter.ModelError, wiring.WiringError, measure.MeasureError) as error:
+        sys.exit("adc: model: %s" % error)
+    codes["model_agree_lsb"] = agree
+    return codes
+
+
 def main():
     env = os.environ
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if name not in env]
@@ -127,6 +150,8 @@ def main():
     except measure.MeasureError as error:
         sys.exit("adc: %s" % error)
     found["sim_minutes"] = minutes
+
+    found.update(agreement(folder, levels, found, vdd, vref))
     for name, value in found.items():
         print("%s = %s" % (name, ("%.6g" % value) if isinstance(value, float) else value))
 

@@ -80,7 +80,7 @@ Each fix is in the design. The second table below gives the state of each findin
      - Unit-capacitor mismatch reaches no figure: the model takes exact 32:16:8:4:2:1 groups, and the offset bench toggles slice 6 at VREF/64, where the other groups barely count. Near mid-scale a unit mismatch of sigma moves a threshold by VREF x sigma/16, and calibration at VREF/64 cannot remove it; the 1.5 mV budget needs units matched to 0.8 %.
      - Medium
      - The group ratios are measured in a block run of the network with fixed-seed mismatch on every unit capacitor, at each corner; the model takes those ratios and reports DNL and SNDR for the worst seed.
-     - cap_ratio: the six ratios of one slice's network over 20 seeds at every corner, the worst code-boundary error (row cap_thresholds); the model that takes them is not built yet.
+     - cap_ratio: the six ratios of one slice's network over 20 seeds at every corner, the worst code-boundary error (row cap_thresholds); the model bench takes the ratios of the worst of the same 20 seeds at each corner (rows sndr, dnl_stretch).
    * - DR-14
      - The trim plates charge node x from VSS; at code 0 they pull it to about -1.2 V at ff_hot, where the reset switch and its junction clamp it. Codes 0 to 3 then move the threshold by 0.2 to 0.5 mV each and the step from 7 to 8 reaches 5.4 mV, so a search ending beside mid-range can leave -4.8 mV, and the offset bench, printing only the average step, cannot see it.
      - High
@@ -187,7 +187,7 @@ schematic; three figures are tt / ss_cold / ff_hot.
      - MSB held to the line's first tap; its trim is now the other slices' (7 at tt), and 1 to 5 mV either side of its toggle point all 8 decisions follow the input (row msb_decision met, msb_kick closed). Drift open on the extracted slice: 4.06 mV (schematic 0.38 mV).
    * - DR-20
      - offset: residual_op_mv beside residual_mv
-     - Printed: -2.74 to -0.20 mV (ss_cold) and -2.29 to -0.60 mV (ff_hot) over 20 seeds, against a calibration-condition residual of -0.96 to 0.79 mV.
+     - Printed: -2.74 to -0.20 mV (ss_cold) and -2.29 to -0.60 mV (ff_hot) over 20 seeds, against a calibration-condition residual of -0.96 to 0.79 mV. The model bench measures every slice in operating conditions at both ends of its range and takes both: slice 2 toggles up to 17.8 mV low (ss_cold) when the higher groups step, which explains code 15 reading 16 (failures log); model SNDR 37.1 / 36.4 / 37.2 dB.
 
 Runs at the crossings of the ranges
 -----------------------------------

@@ -155,3 +155,22 @@ def figures(time, wave, vdd, vref, levels, sample_times, read_delay=20e-9,
     for k in range(1, SLICES + 1):
         found["trim%d" % k] = sum(measure.logic_level(wave["v(t%d_%d)" % (k, b)][-1], vdd) << b for b in range(4))
     return found
+
+
+def model_agreement(levels, found, model_codes):
+    """Worst |model code - transistor code| over the levels, and each level's model code by name.
+
+    found holds the transistor codes as code_CC; every level needs one, and one model code each.
+    """
+    if len(model_codes) != len(levels):
+        raise MeasureError("%d model codes for %d levels" % (len(model_codes), len(levels)))
+    codes, differences = {}, []
+    for (code, _), model_code in zip(levels, model_codes):
+        name = "code_%02d" % code
+        if name not in found:
+            raise MeasureError("no transistor code for level %d" % code)
+        if not 0 <= int(model_code) < 2 ** BITS:
+            raise MeasureError("model code %r is not a %d-bit code" % (model_code, BITS))
+        codes["model_" + name] = int(model_code)
+        differences.append(abs(int(model_code) - found[name]))
+    return max(differences), codes

@@ -147,3 +147,30 @@ class LevelsFileTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ModelAgreement(unittest.TestCase):
+    LEVELS = [(0, 0.0078125), (15, 0.2421875), (63, 0.9921875)]
+
+    def test_worst_difference(self):
+        found = {"code_00": 0, "code_15": 16, "code_63": 63}
+        worst, codes = adc_figures.model_agreement(self.LEVELS, found, [0, 15, 61])
+        self.assertEqual(worst, 2)
+        self.assertEqual(codes, {"model_code_00": 0, "model_code_15": 15, "model_code_63": 61})
+
+    def test_worst_in_both_orders(self):
+        found = {"code_00": 3, "code_15": 15, "code_63": 62}
+        self.assertEqual(adc_figures.model_agreement(self.LEVELS, found, [0, 15, 63])[0], 3)
+        found = {"code_00": 1, "code_15": 15, "code_63": 60}
+        self.assertEqual(adc_figures.model_agreement(self.LEVELS, found, [0, 15, 63])[0], 3)
+
+    def test_missing_transistor_code(self):
+        with self.assertRaises(MeasureError):
+            adc_figures.model_agreement(self.LEVELS, {"code_00": 0, "code_63": 63}, [0, 15, 63])
+
+    def test_wrong_count_or_code(self):
+        found = {"code_00": 0, "code_15": 15, "code_63": 63}
+        with self.assertRaises(MeasureError):
+            adc_figures.model_agreement(self.LEVELS, found, [0, 15])
+        with self.assertRaises(MeasureError):
+            adc_figures.model_agreement(self.LEVELS, found, [0, 15, 64])

@@ -248,3 +248,19 @@ to 96 ns after their own strobes on some conversions (strobe_margin_ns -40.8 / -
 tt / ss_cold / ff_hot), and the code-15 centre read 16 at every corner. The replica line's taps
 (about 36 ns at tt) were set for the schematic's 20 to 25 ns decisions (rows strobe_margin and
 codes_exact, pending).
+
+## Slices below the MSB toggle low when their higher groups step
+
+The model bench measures each slice's toggle point in operating conditions after its own trim
+search, with its higher groups waiting at VREF and taking their bits at their strobes. With every
+higher bit 0, so that every higher group steps from VREF to VSS before the slice is released,
+slice 2 toggled 10.0 / 17.8 / 9.1 mV below its tap (tt / ss_cold / ff_hot), slice 3 8.6 / 12.0 /
+7.7 mV, and the lower slices less; with every higher bit 1 (no group steps) the same slices were
+within 0.1 to 3 mV (model bench on the extracted slice, signoff sim of 2026-12-24 at 22:36 UTC).
+The trim search runs with the higher groups held at VSS, so it does not see the steps. This is
+why the code-15 centre (242.2 mV) reads 16 at tt in the whole-circuit transient: slice 2 decides
+against 240 mV in place of 250 mV. The model takes both offsets, interpolated on the share of
+the groups that step, and gives SNDR 37.1 / 36.4 / 37.2 dB and a worst DNL of 0.64 / 1.05 / 0.59
+LSB. Calibrating in operating conditions would move the error to the other end of the range; the
+steps' effect on the held comparator has to be removed at its source (not done yet: rows
+codes_exact and, as a stretch goal, dnl_stretch).
