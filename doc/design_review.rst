@@ -157,7 +157,7 @@ schematic; three figures are tt / ss_cold / ff_hot.
      - Met: 1.78 / 1.92 / 1.61 mV a code, segments 1.59 to 1.97 mV; no end code over 40 seeds.
    * - DR-9
      - adc: sim_minutes; CI wall time
-     - 68.6 / 72.6 / 70.0 minutes a corner on the extracted slice (limit 105); the whole CI run 97 minutes.
+     - 62.0 / 65.0 / 61.8 minutes a corner on the extracted slice (limit 105), then the model's block runs for the agreement row; the whole CI run 98 minutes (commit 9f05f4a).
    * - DR-10
      - ladder (row ladder_taps), schematic
      - Met at tt: 0.08 to 0.36 mV over 20 seeds.
@@ -166,7 +166,7 @@ schematic; three figures are tt / ss_cold / ff_hot.
      - Met at tt: 14 conversions within 30 uV of the MSB toggle point, codes 31 and 32 only.
    * - DR-12
      - adc (row codes_exact)
-     - Open on the extracted slice: code 15 reads 16 at every corner (within the specification's 1 LSB), after the late decisions of DR-7.
+     - Open on the extracted slice: code 15 reads 16 at every corner (within the specification's 1 LSB). The model bench traces it to slice 2's offset when the higher group steps (DR-20); the model's codes agree with the transistors' within 1 LSB at every corner (row agree).
    * - DR-13
      - cap_ratio (row cap_thresholds)
      - Open: 1.60 to 2.59 mV at tt over 20 seeds against 1.5 mV; the drawn network's wiring is not proportional to the groups (failures log).
@@ -196,11 +196,10 @@ Runs at the crossings of the ranges
 the specification's ranges allow, from ``benches/crossings.toml``, which CI does not run:
 ff_lowv_hot (ff, 1.7 V, 85 C, res and cap low), ff_lowv_cold (ff, 1.7 V, -40 C, res and cap low),
 ss_passive_low (ss, 1.7 V, -40 C, res and cap low) and ff_passive_high (ff, 1.9 V, 85 C, res and cap
-high). It was run once, on 2026-12-24 from 16:33 to 16:42 UTC, on the schematic as it stood then:
-the MSB hold and the parked groups in, the estimated wire loads already out, before the release
-delay, the output flip-flops' split clocks and the drawn slice. All 28 runs finished and no bench
-failed. The topplate and latch_hold benches were added to the target afterwards and have not been
-run there, and the target has not been run on the extracted slice (pending: corner_crossings).
+high). It was first run on 2026-12-24 at 16:33 UTC on the schematic, and again from 22:29 to about
+22:50 UTC on the extracted slice (the layout of ``layout/slice.py``, capacitance only, as in
+``signoff/itaso.toml``), with the topplate bench added; the table holds the second run. All 32 runs
+finished and no bench failed. The latch_hold bench is not in the target.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +215,7 @@ run there, and the target has not been run on the extracted slice (pending: corn
      - 512.32
      - 368.87
    * - azloop.pm_deg (>= 60)
-     - 79.77
+     - 79.78
      - 76.66
      - 74.22
      - 84.86
@@ -231,47 +230,71 @@ run there, and the target has not been run on the extracted slice (pending: corn
      - 0.085
      - 0.076
    * - offset.trim_step_mv (1.5 to 2.5)
-     - 1.531
-     - 1.548
-     - 1.552
-     - 2.085
+     - 1.440
+     - 1.448
+     - 1.444
+     - 2.065
    * - offset.step_min_mv (>= 1.5)
-     - 1.509
-     - 1.531
-     - 1.531
-     - 1.982
+     - 1.429
+     - 1.446
+     - 1.438
+     - 1.964
    * - offset.step_max_mv (<= 2.5)
-     - 1.656
-     - 1.554
-     - 1.554
-     - 2.281
+     - 1.531
+     - 1.469
+     - 1.469
+     - 2.219
    * - offset.residual_mv (within 4)
-     - -0.19
-     - -0.32
-     - -0.14
-     - -0.46
+     - -0.15
+     - -0.50
+     - -0.08
+     - -0.55
+   * - offset.pretrim_mv (printed)
+     - 4.92
+     - 1.70
+     - 7.89
+     - -1.67
    * - offset.residual_op_mv (printed)
-     - -0.78
-     - -0.66
-     - -0.98
-     - -0.75
+     - -1.62
+     - -1.22
+     - 2.26
+     - -1.76
    * - slice_delay.slice_delay_ns (<= 35)
-     - 15.6
-     - 13.0
-     - 13.9
-     - 19.2
+     - 29.5
+     - 25.7
+     - 29.5
+     - 33.8
    * - timing.done_ns (printed)
      - 247.6
      - 247.8
      - 248.1
      - 328.7
    * - cap_ratio.threshold_err_mv, nominal only (<= 1.5)
-     - 0.013
-     - 0.000
-     - 0.000
-     - 0.008
+     - 2.390
+     - 2.390
+     - 2.427
+     - 1.462
+   * - topplate.shift_mv (within 1)
+     - -1.52
+     - -0.70
+     - 2.30
+     - -1.20
+   * - topplate.top_min_v (>= 0)
+     - 0.516
+     - 0.566
+     - 0.609
+     - 0.507
+   * - topplate.top_headroom_mv (>= 0)
+     - 403.7
+     - 351.3
+     - 306.6
+     - 541.7
 
-At 1.7 V the trim step sits on its 1.5 mV floor (1.509 mV at ff_lowv_hot, inside the bench's
-0.08 mV resolution of each toggle point), and at ff_passive_high the replica line is about a third
-slower than at the other crossings (41.9 ns a tap). Both are recorded, not mended: the drawn slice
-changed the trim node's capacitance since, and the crossings are to be run again on it.
+On the extracted slice three rows are missed at the crossings, and all three are listed (pending:
+corner_crossings). With the capacitors at their low corner the trim step falls to 1.43 to 1.45 mV
+a code against its 1.5 mV floor at all three such crossings, where the schematic gave 1.51 to 1.55
+mV: the trim node's wiring capacitance does not scale with the MIM corner, so the trim's share of
+the top plate falls. The network's ratio error of DR-13 reaches 2.39 to 2.43 mV with no mismatch
+there (1.46 mV with the capacitors high). The toggle shift of DR-17 is -1.52, -0.70, +2.30 and
+-1.20 mV; at ss_passive_low it changes sign. The replica line is about a third slower at
+ff_passive_high (done_ns 328.7 against 248), as on the schematic.

@@ -84,8 +84,8 @@ def transfer_plot(params, corner, run_name):
     for axis in axes[1:]:
         axis.set_xlim(-0.5, 63.5)
         axis.axhline(0, color="grey", linewidth=0.5)
-    axes[0].set_title("Model at %s, parameters from the model bench (%s): DNL %.2f, INL %.2f LSB"
-                      % (corner, run_name, line.dnl_lsb, line.inl_lsb), fontsize=9)
+    axes[0].set_title("Model at %s, parameters from the model bench: DNL %.2f, INL %.2f LSB\n%s"
+                      % (corner, line.dnl_lsb, line.inl_lsb, run_name), fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "model_transfer.png"), dpi=80)
     plt.close(figure)
@@ -104,7 +104,7 @@ def spectrum_plot(params, corner, run_name):
     axis.set_ylim(-100, 5)
     axis.set_xlabel("frequency / sample rate")
     axis.set_ylabel("dB from the signal")
-    axis.set_title("Model at %s, %d-point coherent sine (%d cycles), SNDR %.1f dB (%s)"
+    axis.set_title("Model at %s, %d-point coherent sine (%d cycles), SNDR %.1f dB\n%s"
                    % (corner, samples, cycles, sine.sndr_db, run_name), fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "model_spectrum.png"), dpi=80)
@@ -122,7 +122,7 @@ def corner_plot(run, run_name):
     axes[1].axhline(120, color="red", linewidth=0.8)
     axes[1].axhline(60, color="orange", linewidth=0.8, linestyle="--")
     axes[1].set_ylabel("supply power (uW)")
-    figure.suptitle("Whole converter on transistors, extracted slice (%s); red: the specification's limit"
+    figure.suptitle("Whole converter on transistors, extracted slice; red: the specification's limit\n%s"
                     % run_name, fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "corners.png"), dpi=80)
@@ -149,7 +149,7 @@ def trim_plot(run, run_name):
     axis.set_ylabel("step a code (mV)")
     axis.set_ylim(0, 3)
     axis.legend(fontsize=8)
-    axis.set_title("LSB comparator's trim step, extracted slice, nominal devices (%s)" % run_name, fontsize=9)
+    axis.set_title("LSB comparator's trim step, extracted slice, nominal devices\n%s" % run_name, fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "trim_step.png"), dpi=80)
     plt.close(figure)

@@ -34,6 +34,10 @@ SOURCE = {
 }
 
 
+# rows whose source is not their bench's alone
+ROW_SOURCE = {"agree": "model against the whole circuit, extracted slice"}
+
+
 def rows():
     found = []
     for path in CONFIGS:
@@ -104,10 +108,11 @@ def table(run, run_name):
         bench = row["figure"].split(".")[0]
         lines.append("| %s (%s) | %s | %s | %s | %s | %s |" % (
             row["about"], row["name"], limit_text(row), row.get("unit", ""), " | ".join(cells),
-            least_text, status + " | " + SOURCE.get(bench, bench) + ", bench " + bench))
+            least_text, status + " | " + ROW_SOURCE.get(row["name"], SOURCE.get(bench, bench)) + ", bench " + bench))
     lines.append("")
     lines.append("Figures from %s. Sampled rows give their range over the seeds; the margin is the"
-                 " least distance to the limit, negative where it is missed." % run_name)
+                 " least distance to the limit, negative where it is missed. The logic and flow rows"
+                 " have no process corner and stand in the tt column." % run_name)
     return "\n".join(lines)
 
 

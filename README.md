@@ -70,8 +70,9 @@ make test
 
 `make test` runs the project's unit tests, draws the slice (`make layout`, gdstk), then runs
 `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. On 8 cores the
-whole-circuit transient on the extracted slice takes 69 to 73 minutes a corner, and the whole run
-97 minutes (CI, 2026-12-24), against the 30 minutes aimed at. `.ci/run` installs what is
+whole-circuit transient on the extracted slice takes 62 to 65 minutes a corner, the model's block
+runs about 10 minutes a corner, and the whole CI run took 98 minutes (2026-12-24, commit 9f05f4a:
+72 minutes of spec checks, 20 of planted faults), against the 30 minutes aimed at. `.ci/run` installs what is
 missing and runs the same two commands. `make crossings` runs each block's shortest bench at the
 crossings of the ranges, outside CI.
 

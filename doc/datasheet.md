@@ -52,7 +52,7 @@ switches off, the codes hold and CAL_DONE rises.
 | sample rate | 200 kS/s, 50 % duty | as simulated |
 | latency, CLK falling to DONE rising | see the table (row latency) | at most 400 ns |
 | DOUT valid | from DONE rising to past the next CLK rising edge | the word changes only at the next conversion's output strobe |
-| DOUT hold after CLK rising | at least 2.0 ns at the flip-flops | latch_hold bench, schematic latches |
+| DOUT hold after CLK rising | at least 2.0 ns at the flip-flops | latch_hold bench, schematic latches; the whole-circuit bench still lost a word at that edge at ss_cold and ff_hot (row dout_hold, open) |
 | RST_N | asynchronous, low for at least one CLK cycle | the logic's reset synchroniser releases it on CLK |
 | calibration | 27 CLK cycles from RST_N rising to CAL_DONE | logic bench and adc bench |
 
@@ -68,7 +68,7 @@ beyond the wiring. It supplies the group switches' charge at each decision, the 
 reference current, and the ladder's 4 to 5 uA while CAL is high. A source of higher impedance,
 or one with local decoupling in place of the 20 Ohm, has not been simulated. VIN was driven
 through 1 kOhm; the six networks and the sampler present about 0.6 pF to it while tracking (the
-kT/C of the sampled input at tt, model bench).
+capacitance whose kT/C matches the sampled noise at tt, model bench of the CI run of 2026-12-24).
 
 ## Supply
 
@@ -78,6 +78,14 @@ comparators are powered off from DONE to the next CLK rising edge. The adc bench
 average over whole cycles and over the high phases; the low phase's average follows from the two.
 
 <!-- supply: written by doc/plots/datasheet_table.py -->
+| phase, 200 kS/s, 50 % duty | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| supply power, average over cycles after calibration, ladder off (uW) | 52.6 | 38.6 | 83.1 |
+| supply current while CLK is high (uA) | 44.9 | 34.7 | 63.3 |
+| supply current while CLK is low, from the two above (uA) | 13.5 | 10.7 | 24.2 |
+| VREF power, average (uW) | 1.74 | 1.48 | 1.97 |
+
+From CI run of 2026-12-24, commit 9f05f4a (adc bench, whole circuit with the extracted slice).
 <!-- end of supply -->
 
 The calibration logic and its output buffers run on a supply of their own in the bench and are not
@@ -93,6 +101,45 @@ configuration "schematic"; the slice in them is the extracted one (its netlist i
 extracted by Magic").
 
 <!-- table: written by doc/plots/datasheet_table.py -->
+| row | limit | unit | tt | ss_cold | ff_hot | least margin | met | source |
+|---|---|---|---|---|---|---|---|---|
+| 16 DC code-centre inputs after calibration in the same transient: worst code error, typical corner (transistors, extracted LSB slice) (codes_tt) | <= 1 | LSB | 1 |  |  | 0 | yes | whole circuit, extracted slice, bench adc |
+| 16 DC code-centre inputs after calibration in the same transient: worst code error at every corner (transistors, extracted LSB slice) (codes) | <= 1 | LSB | 1 | 1 | 1 | 0 | yes | whole circuit, extracted slice, bench adc |
+| sampling edge to last output bit, worst conversion (transistors, extracted LSB slice) (latency) | <= 400 | ns | 284.9 | 313.6 | 261.1 | 86.4 | yes | whole circuit, extracted slice, bench adc |
+| supply power at 200 kS/s after calibration, ladder off (transistors) (power) | <= 120 | uW | 52.56 |  |  | 67.4 | yes | whole circuit, extracted slice, bench adc |
+| supply power at 200 kS/s, stretch goal (transistors) (power_stretch) | <= 60 | uW | 52.56 |  |  | 7.44 | yes (stretch) | whole circuit, extracted slice, bench adc |
+| sample clocks from reset release to calibration done, in the whole-circuit transient (transistors) (cal_clocks) | <= 40 | clocks | 27 | 27 | 27 | 13 | yes | whole circuit, extracted slice, bench adc |
+| model codes against transistor codes on the 16-level bench, worst difference (agree) | <= 1 | LSB | 1 | 1 | 1 | 0 | yes | model against the whole circuit, extracted slice, bench adc |
+| residual LSB-comparator offset after the trim search, 20 mismatch seeds (transistors; pre-trim offset printed beside it) (offset) | -4 to 4 | mV |  | -0.9625 to 0.3438 (20 seeds) | -0.6938 to 0.7896 (20 seeds) | 3.04 | yes | extracted slice, bench offset |
+| phase margin of a comparator stage in its autozero (unity-feedback) loop (az_stability) | >= 60 | deg | 80.78 | 79.9 | 80.64 | 19.9 | yes | schematic stage, extracted slice's operating point, bench azloop |
+| SNDR on a coherent full-scale sine (model, parameters from block runs at the same corner) (sndr) | >= 35.5 | dB | 37.12 | 36.42 | 37.19 | 0.921 | yes | model, block runs on the extracted slice, bench model |
+| worst DNL magnitude, stretch goal (model) (dnl_stretch) | <= 0.3 | LSB | 0.6408 | 1.046 | 0.59 | -0.746 | no (stretch) | model, block runs on the extracted slice, bench model |
+| sample clocks from reset release to calibration done (logic bench) (cal_clocks_logic) | <= 40 | clocks | 27 |  |  | 13 | yes | logic bench (Icarus), bench logic |
+| failed checks of the self-checking logic bench around the calibration model (logic_failures) | <= 0 |  | 0 |  |  | 0 | yes | logic bench (Icarus), bench logic |
+| outputs unknown after reset in the Icarus reset test (logic_reset_unknown) | <= 0 |  | 0 |  |  | 0 | yes | logic bench (Icarus), bench logic |
+| routing violations after the stock OpenROAD flow on sky130_fd_sc_hd (flow_violations) | <= 0 |  | 0 |  |  | 0 | yes | OpenROAD flow, bench flow |
+| worst setup slack at the slow and fast Liberty corners with 5% derate (flow_setup) | >= 0 | ns | 8.66 |  |  | 8.66 | yes | OpenROAD flow, bench flow |
+| worst hold slack at the slow and fast Liberty corners with 5% derate (flow_hold) | >= 0 | ns | 0.2091 |  |  | 0.209 | yes | OpenROAD flow, bench flow |
+| conversions within 30 uV of the MSB comparator's toggle point: worst distance from 31 or 32 (major_carry) | <= 1 | LSB | 0 |  |  | 1 | yes | whole circuit, extracted slice, bench lookahead |
+| MSB decisions on the wrong side for inputs 1 to 5 mV from its toggle point, every trim at mid code (DR-19) (msb_decision) | <= 0 |  | 0 |  |  | 0 | yes | whole circuit, extracted slice, bench lookahead |
+| least time from a slice's last decision crossing to its own latch strobe, level conversions (DR-7) (strobe_margin) | >= 0 | ns | -40.77 | -96.03 | -37.89 | -96 | no | whole circuit, extracted slice, bench adc |
+| codes that change between DONE and the next CLK rising edge, when the logic reads them (DR-3) (dout_hold) | <= 0 |  | 0 | 2 | 1 | -2 | no | whole circuit, extracted slice, bench adc |
+| least vds - vdsat of the comparator's starving devices at the autozero point (DR-5) (starve_margin) | >= 0 | mV | 433.4 | 514.6 | 366.6 | 367 | yes | schematic stage, extracted slice's operating point, bench azloop |
+| worst on-resistance of the sampler, network and ladder switches at 0, 0.5 and 1.0 V (DR-4) (switch_ron) | <= 5 | kOhm | 1.548 | 3.635 | 1.22 | 1.36 | yes | schematic, bench switches |
+| worst ladder tap error against VREF x m/64 over mismatch samples (DR-10) (ladder_taps) | <= 1 | mV | 0.08393 to 0.3618 (20 seeds) |  |  | 0.638 | yes | schematic, bench ladder |
+| input-referred trim step of the LSB comparator, at least 1.5 mV (DR-8) (trim_step) | 1.5 to 2.5 | mV | 1.777 | 1.919 | 1.606 | 0.106 | yes | extracted slice, bench offset |
+| least trim step over codes 0..7, 7..8 and 8..15 of the LSB comparator: no bunched codes where node x clamps (DR-8) (trim_even_min) | >= 1.5 | mV | 1.768 | 1.911 | 1.589 | 0.0893 | yes | extracted slice, bench offset |
+| largest trim step over codes 0..7, 7..8 and 8..15 of the LSB comparator (DR-8) (trim_even_max) | <= 2.5 | mV | 1.844 | 1.969 | 1.656 | 0.531 | yes | extracted slice, bench offset |
+| 16 DC code-centre inputs after calibration: every code exact, as the error budget of one threshold promises (codes_exact) | <= 0 | LSB | 1 | 1 | 1 | -1 | no | whole circuit, extracted slice, bench adc |
+| LSB-slice toggle shift near VREF/64 and 63 VREF/64, higher groups parked and stepped as in the converter against static groups (DR-17) (top_shift) | -1 to 1 | mV | -1.484 | -1.141 | -1.547 | -0.547 | no | extracted slice, bench topplate |
+| least top-plate voltage of the LSB slice from CNV to its strobe, groups as in the converter, inputs 0 V to VREF (DR-17) (top_floor) | >= 0 | V | 0.5566 | 0.5995 | 0.5217 | 0.522 | yes | extracted slice, bench topplate |
+| supply less the most top-plate voltage of the LSB slice from CNV to its strobe, inputs 0 V to VREF (DR-17) (top_headroom) | >= 0 | mV | 425.5 | 248 | 597.4 | 248 | yes | extracted slice, bench topplate |
+| worst toggle point of the six slices from VREF 2^-k, trimmed at 27 C and 1.8 V, then at -40 C, 85 C, 1.7 V and 1.9 V (DR-19; the specification's 4 mV) (drift) | -4 to 4 | mV | 4.062 |  |  | -0.0625 | no | extracted slice, bench drift |
+| worst error of the 63 code boundaries of one slice's network from its measured group ratios, fixed-seed unit mismatch (DR-13; 1.5 mV budget for capacitor ratio and parasitics) (cap_thresholds) | <= 1.5 | mV | 1.601 to 2.59 (20 seeds) |  |  | -1.09 | no | extracted slice, bench cap_ratio |
+| output words that change between DONE and reads 1 ns before, 2 ns after and 1 ns past the masters' opening after the next CLK rising edge, 64 codes with 0 and 100 fF added on CNV and on STB (DR-18) (latch_hold) | <= 0 |  | 0 | 0 | 0 | 0 | yes | schematic, bench latch_hold |
+| least time from an output flip-flop's slave closing to its master opening as STB falls, 64 codes and four loads (DR-18) (latch_hold_margin) | >= 1 | ns | 2.391 | 2.917 | 2.033 | 1.03 | yes | schematic, bench latch_hold |
+
+Figures from CI run of 2026-12-24, commit 9f05f4a. Sampled rows give their range over the seeds; the margin is the least distance to the limit, negative where it is missed. The logic and flow rows have no process corner and stand in the tt column.
 <!-- end of table -->
 
 The model rows take their parameters from block runs at the same corner: the group ratios of
@@ -101,6 +148,24 @@ own trim search, the decision delay at half an LSB of overdrive against each sli
 strobe, the sampler's kT/C and the comparator's input-referred noise. The comparator noise is an
 estimate from .noise on the schematic comparator chain (ngspice has no periodic noise analysis),
 integrated from 100 kHz to 10 GHz and referred through the chain's gain.
+
+## Known limitations
+
+These rows are measured and not met yet; each stands in `signoff/pending` with its reason.
+
+- The code-15 centre converts to 16 at every corner, within the specification's 1 LSB but not
+  exact. Slice 2 toggles 9 to 18 mV below its threshold when the higher group steps from VREF to
+  VSS before its release, which the start-up trim does not see (row codes_exact). The same
+  offsets give the model's DNL of 0.59 to 1.05 LSB against the 0.3 LSB stretch goal.
+- The drawn comparators decide after their own strobes on some conversions (row strobe_margin).
+- The whole-circuit bench lost a word at the CLK rising edge at ss_cold and ff_hot (row dout_hold).
+- The drawn network's wiring leaves a code-boundary error of 1.6 to 2.6 mV over 20 seeds against
+  a 1.5 mV budget (row cap_thresholds), and the LSB slice's toggle point moves 1.1 to 1.5 mV when
+  the higher groups step (row top_shift).
+- Trimmed at 27 C and 1.8 V, the thresholds drift up to 4.06 mV over -40 to 85 C and 1.7 to 1.9 V,
+  against 4 mV (row drift).
+- At the crossings of the ranges with the capacitors at their low corner, the trim step falls to
+  1.43 mV a code, under its 1.5 mV floor (`make crossings`, doc/design_review.rst).
 
 ## Curves
 

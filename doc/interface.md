@@ -1,6 +1,7 @@
 # ITASO interface conditions
 
-These are the conditions under which ITASO has been simulated, gathered here for the datasheet.
+These are the conditions under which ITASO has been simulated, with the run behind each; the
+datasheet (doc/datasheet.md) takes them.
 Each one names the bench that holds it; none has been run outside these conditions yet.
 
 ## Sampling clock
