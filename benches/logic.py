@@ -22,30 +22,34 @@ from itaso.logic_figures import LogicFiguresError, fail_lines, logic_figures  # 
 
 RTL = os.path.join(ROOT, "rtl", "cal_ctrl.sv")
 BENCHES = ["cal_ctrl_tb", "reset_tb"]
+# uV: both ends and the middle of the trim step's 1.5 to 2.5 mV range (rows trim_step, DR-8)
+TRIM_STEPS = (1500, 1800, 2500)
 # s, a crash guard: each bench ends itself at a limit of simulated time
 CRASH_GUARD = 300
 
 
-def simulate(name, folder):
-    """Compile and run one bench; its output, or the bench ends with the reason."""
+def simulate(name, folder, step=None):
+    """Compile and run one bench, at a trim step if given; its output, or the bench ends."""
     source = os.path.join(ROOT, "benches", "logic", name + ".sv")
-    program = os.path.join(folder, name + ".vvp")
-    log = os.path.join(folder, name + ".log")
+    run_name = name if step is None else "%s_step%d" % (name, step)
+    program = os.path.join(folder, run_name + ".vvp")
+    log = os.path.join(folder, run_name + ".log")
+    override = [] if step is None else ["-P%s.STEP=%d" % (name, step)]
     try:
-        build = subprocess.run(["iverilog", "-g2012", "-o", program, RTL, source],
+        build = subprocess.run(["iverilog", "-g2012"] + override + ["-o", program, RTL, source],
                                capture_output=True, text=True, timeout=CRASH_GUARD)
         if build.returncode != 0:
             with open(log, "w") as handle:
                 handle.write(build.stdout + build.stderr)
-            sys.exit("logic: iverilog failed on %s (%d); see %s" % (name, build.returncode, log))
+            sys.exit("logic: iverilog failed on %s (%d); see %s" % (run_name, build.returncode, log))
         run = subprocess.run(["vvp", "-n", program], capture_output=True, text=True,
                              timeout=CRASH_GUARD, cwd=folder)
     except subprocess.TimeoutExpired:
-        sys.exit("logic: %s still running after %d s" % (name, CRASH_GUARD))
+        sys.exit("logic: %s still running after %d s" % (run_name, CRASH_GUARD))
     with open(log, "w") as handle:
         handle.write(build.stdout + build.stderr + run.stdout + run.stderr)
     if run.returncode != 0:
-        sys.exit("logic: vvp exited with %d on %s; see %s" % (run.returncode, name, log))
+        sys.exit("logic: vvp exited with %d on %s; see %s" % (run.returncode, run_name, log))
     return run.stdout
 
 
@@ -58,15 +62,18 @@ def main():
             sys.exit("logic: %s not found" % tool)
     os.makedirs(folder, exist_ok=True)
 
-    outputs = {name: simulate(name, folder) for name in BENCHES}
+    calibrations = {step: simulate("cal_ctrl_tb", folder, step) for step in TRIM_STEPS}
+    reset = simulate("reset_tb", folder)
     try:
-        figures = logic_figures(outputs["cal_ctrl_tb"], outputs["reset_tb"])
+        figures = logic_figures([calibrations[step] for step in TRIM_STEPS], reset)
     except LogicFiguresError as error:
         sys.exit("logic: %s" % error)
 
-    for name in BENCHES:
-        for line in fail_lines(outputs[name]):
-            print("%s: %s" % (name, line))
+    for step in TRIM_STEPS:
+        for line in fail_lines(calibrations[step]):
+            print("cal_ctrl_tb at a %d uV step: %s" % (step, line))
+    for line in fail_lines(reset):
+        print("reset_tb: %s" % line)
     for name in ("failures", "cal_clocks", "unknown_outputs", "checks"):
         print("%s = %d" % (name, figures[name]))
 

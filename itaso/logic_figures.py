@@ -96,12 +96,14 @@ def reset_figures(text):
     return counts
 
 
-def logic_figures(calibration_text, reset_text):
-    """The bench's figures from both outputs: failures of both, the calibration's cal_clocks and
-    the reset test's unknown_outputs, and checks of both."""
-    calibration = calibration_figures(calibration_text)
+def logic_figures(calibration_texts, reset_text):
+    """The bench's figures from the calibration bench's outputs (one a trim step) and the reset
+    test's: failures and checks of all, the most cal_clocks, and the reset test's unknown_outputs."""
+    if isinstance(calibration_texts, str) or not calibration_texts:
+        raise LogicFiguresError("need a list of one or more calibration outputs")
+    calibrations = [calibration_figures(text) for text in calibration_texts]
     reset = reset_figures(reset_text)
-    return {"failures": calibration["failures"] + reset["failures"],
-            "cal_clocks": calibration["cal_clocks"],
+    return {"failures": sum(c["failures"] for c in calibrations) + reset["failures"],
+            "cal_clocks": max(c["cal_clocks"] for c in calibrations),
             "unknown_outputs": reset["unknown_outputs"],
-            "checks": calibration["checks"] + reset["checks"]}
+            "checks": sum(c["checks"] for c in calibrations) + reset["checks"]}

@@ -251,6 +251,7 @@ VCNV cnv 0 0
 VCNVB cnvb 0 {{vdd}}
 VLO lo 0 0
 VHI hi 0 {{vdd}}
+* not calibrating, so the sampler's tap switch is open: its ladder side is only held at 0 V
 XSAMP vin ltap bus smp lo vdd 0 sampler
 RTAP ltap 0 1meg
 {slices}

@@ -126,12 +126,29 @@ class Reset(unittest.TestCase):
 
 class Both(unittest.TestCase):
     def test_failures_add_up(self):
-        figures = lf.logic_figures(calibration(27, 29, 29, ["zero: cal 1 after cal_done"]), RESET_UNKNOWN)
+        figures = lf.logic_figures([calibration(27, 29, 29, ["zero: cal 1 after cal_done"])], RESET_UNKNOWN)
         self.assertEqual(figures, {"failures": 3, "cal_clocks": 29, "unknown_outputs": 48, "checks": 161})
+
+    def test_trim_steps_add_up(self):
+        # three steps: failures and checks add, the most clocks is taken, in both orders
+        one = calibration(27, 29, 29, ["zero: cal 1 after cal_done"])
+        other = calibration(27, 31, 31)
+        for texts in ([one, other, CALIBRATION], [CALIBRATION, other, one]):
+            figures = lf.logic_figures(texts, RESET)
+            self.assertEqual(figures["cal_clocks"], 31)
+            self.assertEqual(figures["failures"], 1)
+            single = [lf.calibration_figures(text)["checks"] for text in texts]
+            self.assertEqual(figures["checks"], sum(single) + lf.reset_figures(RESET)["checks"])
+
+    def test_no_calibration_raises(self):
+        with self.assertRaises(lf.LogicFiguresError):
+            lf.logic_figures([], RESET)
+        with self.assertRaises(lf.LogicFiguresError):
+            lf.logic_figures(CALIBRATION, RESET)
 
     def test_outputs_swapped_raise(self):
         with self.assertRaises(lf.LogicFiguresError):
-            lf.logic_figures(RESET, CALIBRATION)
+            lf.logic_figures([RESET], CALIBRATION)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ module cal_ctrl_tb;
 
   localparam int PERIOD = 10;             // ns
   localparam int VREF = 1000000;          // uV
-  localparam int STEP = 1800;             // trim step, uV
+  parameter int STEP = 1800;              // trim step, uV; the bench also runs 1500 and 2500
   localparam int HALF = STEP / 2;
   // offsets that a code cancels within a half step: code 15 reaches -7.5 steps, code 0 +8.5
   localparam int LOW = -15 * HALF;

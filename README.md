@@ -56,6 +56,20 @@ source (model, schematic or extracted slice) and the run that made it, are in th
 `doc/datasheet.md`, which `make datasheet` writes from a finished `signoff run`. The slice's own
 configuration, `signoff/slice.toml`, holds its DRC (KLayout and Magic), LVS and delay row.
 
+What each bench simulates (the slice is the one drawn by `layout/slice.py`, extracted with
+capacitance only, wherever a bench holds it):
+
+| bench | netlist |
+|---|---|
+| adc, lookahead | whole circuit: extracted slice, other blocks on their schematics, logic in Icarus |
+| offset, topplate, drift, cap_ratio | extracted slice; the timing block's edges replayed (pending: slice_bench_drive) |
+| model | block runs on the extracted slice (ratios, offsets, delay, sampled noise); comparator noise from `.noise` on the schematic comparator |
+| azloop | a schematic copy of the comparator stage at the extracted slice's operating point |
+| slice_delay (`signoff/slice.toml`) | extracted slice |
+| switches, ladder, timing, latch_hold | schematic |
+| logic | Icarus, `rtl/cal_ctrl.sv` |
+| flow | the stock OpenROAD flow on sky130_fd_sc_hd |
+
 ## Set up and run
 
 Needs the tools of the EDA image on PATH (ngspice, Icarus Verilog 13, Yosys, OpenROAD, KLayout,

@@ -2,7 +2,8 @@
 
 ITASO is a 6-bit, 200 kS/s asynchronous SAR ADC for SKY130 that calibrates its six comparators at
 start-up. It converts 0 V to VREF (1.0 V) on a 1.8 V supply (1.7 to 1.9 V, -40 to 85 C), and its
-code is ready at DONE, about 300 ns after the sampling edge, with no clock but the sampling clock.
+code is ready at DONE 261 to 314 ns after the sampling edge over the three corners (adc bench, CI
+run of commit 9f05f4a), with no clock but the sampling clock.
 The macro is the analog converter (`cells/itaso.spice`) and its calibration logic
 (`rtl/cal_ctrl.sv`, sky130_fd_sc_hd cells), which the integrator places together.
 
@@ -39,7 +40,8 @@ next CLK rising edge.
 At start-up, after RST_N rises and two clocks of reset synchronisation, the logic calibrates one
 comparator at a time. It switches the ladder tap at that comparator's threshold onto the input,
 forces the higher bits, and searches the comparator's 4-bit trim code MSB first, one conversion a
-bit. Calibration takes 27 CLK cycles (at most 40 are allowed), after which CAL falls, the ladder
+bit. Calibration takes 27 CLK cycles (at most 40 are allowed; logic bench and adc bench, CI run of
+commit 9f05f4a), after which CAL falls, the ladder
 switches off, the codes hold and CAL_DONE rises.
 
 ## Timing
@@ -54,7 +56,7 @@ switches off, the codes hold and CAL_DONE rises.
 | DOUT valid | from DONE rising to past the next CLK rising edge | the word changes only at the next conversion's output strobe |
 | DOUT hold after CLK rising | at least 2.0 ns at the flip-flops | latch_hold bench, schematic latches; the whole-circuit bench still lost a word at that edge at ss_cold and ff_hot (row dout_hold, open) |
 | RST_N | asynchronous, low for at least one CLK cycle | the logic's reset synchroniser releases it on CLK |
-| calibration | 27 CLK cycles from RST_N rising to CAL_DONE | logic bench and adc bench |
+| calibration | 27 CLK cycles from RST_N rising to CAL_DONE | logic bench (trim steps 1.5, 1.8 and 2.5 mV) and adc bench |
 
 The logic's timing was closed in the stock OpenROAD flow with CLK at its fastest allowed period
 (1.7 us, high 1.2 us), DOUT arriving 100 ns before CLK rises and held 2 ns after it, and a 5 %
