@@ -25,10 +25,18 @@ unit:
 layout:
 	$(PYTHON) layout/slice.py
 
+# The configurations run side by side, each with its output in build/NAME.signoff.log, printed
+# whole once both have ended; the slice's own is short and would otherwise wait for the converter's.
 signoff: rtl layout
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/$$name.signoff.log; \
 	done; exit $$status
 
 pending:

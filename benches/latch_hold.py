@@ -19,7 +19,10 @@ after its latest event (STB falling, a DL falling, the slaves closing, the maste
 each run must have all of its own events at least 0.5 ns before its end. The word is read at the
 start (the held word after DONE), 1 ns before the CLK rising crossing, 2 ns after it and at the
 end; a bit between the logic levels reads as a word not held. 64 codes for each of the four
-loads: 256 runs in one ngspice session (alter).
+loads: one ngspice session a load (alter), the four side by side (at most MAX_SESSIONS at a
+time, one thread each), each in its own subfolder of $SIGNOFF_DIR (load_cnv0_stb0 and so on)
+with its deck, log and waveforms. The results are gathered in the order of LOADS, whichever
+session ends first; a failed session or an unread run ends the bench, naming its load.
 
 Figures: hold_errors (words at the start that differ from any later read, over all codes and
 loads), start_errors (word at the start not its code: the start is not defined), codes, loads,
@@ -33,8 +36,11 @@ dl_to_close_ns is the least time from a 1-bit's DL falling through VDD/2 to its 
 """
 
 import os
+import subprocess
 import sys
+import threading
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -62,6 +68,7 @@ READ_BEFORE = 1e-9        # reads before and after the CLK rising crossing
 READ_AFTER = 2e-9
 LOADS = [(0, 0), (100, 0), (0, 100), (100, 100)]   # fF added on CNV and on STB
 TINY = 1e-21              # "0 fF": ngspice wants a capacitor's value above zero
+MAX_SESSIONS = 4          # ngspice sessions at a time, one a load, each on one thread
 
 
 def suffix(slot):
@@ -260,6 +267,109 @@ def measure_run(path, names, gates, vdd, codes_run, stop):
     return run, codes
 
 
+class Stopped(Exception):
+    """A load's session stopped because another one failed."""
+
+
+def load_name(cnv_ff, stb_ff):
+    return "load cnv +%d fF, stb +%d fF" % (cnv_ff, stb_ff)
+
+
+def load_folder(folder, cnv_ff, stb_ff):
+    return os.path.join(folder, "load_cnv%d_stb%d" % (cnv_ff, stb_ff))
+
+
+def close_session(session, failed):
+    """Quit ngspice; if it does not quit, end it (an error only if the load had not failed yet)."""
+    try:
+        session.close()
+    except (OSError, subprocess.TimeoutExpired) as error:
+        session.process.kill()
+        session.process.wait()
+        if not failed:
+            raise SessionError("ngspice did not quit (%s)" % error)
+
+
+def run_load(folder, text, names, gates, vdd, cnv_ff, stb_ff, stop_all):
+    """One load's runs in its own ngspice session and folder: the first (code 63) to T_LONG,
+    the others to its latest event plus SETTLE. Stops between runs once stop_all is set."""
+    if stop_all.is_set():
+        raise Stopped()
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "latch_hold.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    started = clock.time()
+    session = Ngspice(path, folder)
+    result = {"load_seconds": clock.time() - started}
+    reads, run_margins, real_margins, run_leads, opens, delays, spare, steps = {}, [], [], [], [], [], [], []
+    wave = os.path.join(folder, "wave.txt")
+    stop = T_LONG
+    failed = True
+    try:
+        session.run("save " + " ".join(names))
+        session.run("alter @cxcnv[capacitance] = %g\nalter @cxstb[capacitance] = %g"
+                    % (cnv_ff * 1e-15 or TINY, stb_ff * 1e-15 or TINY))
+        for base in reversed(range(0, CODES, GROUP)):
+            if stop_all.is_set():
+                raise Stopped()
+            codes_run = list(range(base, base + GROUP))
+            if os.path.exists(wave):
+                os.remove(wave)
+            out = session.run("\n".join(code_commands(codes_run, vdd) + [
+                "tran %g %g 0 %g" % (STEP, stop, STEP),
+                "set wr_singlescale", "set wr_vecnames",
+                "wrdata wave.txt " + " ".join(names),
+                "destroy all"]))
+            if "aborted" in out.lower() or "too small" in out.lower():
+                raise SessionError("tran failed at codes %d to %d" % (base, base + GROUP - 1))
+            try:
+                run, found = measure_run(wave, names, gates, vdd, codes_run, stop)
+            except MeasureError as error:
+                raise MeasureError("codes %d to %d: %s" % (base, base + GROUP - 1, error))
+            for code, item in zip(codes_run, found):
+                reads[code] = item["read"]
+            run_margins += [item["margin"] for item in found]
+            real_margins.append(found[REAL]["margin"])
+            run_leads += [lead for item in found for lead in item["leads"]]
+            opens += [item["opens"] for item in found]
+            delays.append(run["stb_fall"] - run["edge"])
+            spare.append(stop - run["latest"])
+            steps.append(run["step"])
+            if stop == T_LONG:
+                stop = run["latest"] + SETTLE
+        failed = False
+    finally:
+        close_session(session, failed)
+    result.update(reads=latch_figures.in_code_order(reads, CODES), margins=run_margins,
+                  real_margins=real_margins, leads=run_leads, opens=opens, delays=delays, spare=spare,
+                  steps=steps, stop=stop, seconds=clock.time() - started)
+    return result
+
+
+def guarded(stop_all, function, *args):
+    try:
+        return function(*args)
+    except BaseException:
+        stop_all.set()
+        raise
+
+
+def load_line(cnv_ff, stb_ff, result):
+    reads = result["reads"]
+    lost = [(c, later) for c, later in reads if any(x != c for x in later)]
+    return ("load cnv +%d fF, stb +%d fF: hold_errors %d, hold_margin_ns %.4f (copies on CNV and STB:"
+            " %.4f), dl_to_close_ns %.4f, STB falls %.3f to %.3f ns and masters open %.3f to %.3f ns"
+            " after CLK, runs to %.2f ns, events at least %.2f ns before the end; lost (start->before/after/end): %s" % (
+                cnv_ff, stb_ff, latch_figures.hold_errors(reads), min(result["margins"]) * 1e9,
+                min(result["real_margins"]) * 1e9, min(result["leads"]) * 1e9, min(result["delays"]) * 1e9,
+                max(result["delays"]) * 1e9, min(result["opens"]) * 1e9, max(result["opens"]) * 1e9,
+                result["stop"] * 1e9, min(result["spare"]) * 1e9,
+                " ".join("%d->%s" % (c, "/".join(str(x) for x in later)) for c, later in lost) or "none"))
+
+
 def main():
     folder, header, netlist, vdd, _, _ = signoff_environment("latch_hold")
     started = clock.time()
@@ -272,75 +382,55 @@ def main():
     except (OSError, MeasureError) as error:
         sys.exit("latch_hold: %s" % error)
     names = vectors(gates)
-    path = os.path.join(folder, "latch_hold.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(header, netlist, nodes))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    text = deck(header, netlist, nodes)
 
-    errors, starts, margins, leads, steps = 0, 0, [], [], []
-    wave = os.path.join(folder, "wave.txt")
-    session = Ngspice(path, folder)
-    try:
-        session.run("save " + " ".join(names))
-        for cnv_ff, stb_ff in LOADS:
-            session.run("alter @cxcnv[capacitance] = %g\nalter @cxstb[capacitance] = %g"
-                        % (cnv_ff * 1e-15 or TINY, stb_ff * 1e-15 or TINY))
-            reads, run_margins, real_margins, run_leads, opens, delays, spare = {}, [], [], [], [], [], []
-            stop = T_LONG
-            for base in reversed(range(0, CODES, GROUP)):
-                codes_run = list(range(base, base + GROUP))
-                if os.path.exists(wave):
-                    os.remove(wave)
-                out = session.run("\n".join(code_commands(codes_run, vdd) + [
-                    "tran %g %g 0 %g" % (STEP, stop, STEP),
-                    "set wr_singlescale", "set wr_vecnames",
-                    "wrdata wave.txt " + " ".join(names),
-                    "destroy all"]))
-                if "aborted" in out.lower() or "too small" in out.lower():
-                    raise SessionError("tran failed at codes %d to %d, load %d/%d fF"
-                                       % (base, base + GROUP - 1, cnv_ff, stb_ff))
-                run, found = measure_run(wave, names, gates, vdd, codes_run, stop)
-                for code, item in zip(codes_run, found):
-                    reads[code] = item["read"]
-                run_margins += [item["margin"] for item in found]
-                real_margins.append(found[REAL]["margin"])
-                run_leads += [lead for item in found for lead in item["leads"]]
-                opens += [item["opens"] for item in found]
-                delays.append(run["stb_fall"] - run["edge"])
-                spare.append(stop - run["latest"])
-                steps.append(run["step"])
-                if stop == T_LONG:
-                    stop = run["latest"] + SETTLE
-            reads = [reads[code] for code in range(CODES)]
-            run_errors = latch_figures.hold_errors(reads)
-            errors += run_errors
-            starts += sum(read[0] != code for code, read in enumerate(reads))
-            margins += run_margins
-            leads += run_leads
-            lost = [(c, later) for c, later in reads if any(x != c for x in later)]
-            print("load cnv +%d fF, stb +%d fF: hold_errors %d, hold_margin_ns %.4f (copies on CNV and STB:"
-                  " %.4f), dl_to_close_ns %.4f, STB falls %.3f to %.3f ns and masters open %.3f to %.3f ns"
-                  " after CLK, runs to %.2f ns, events at least %.2f ns before the end; lost (start->before/after/end): %s" % (
-                      cnv_ff, stb_ff, run_errors, min(run_margins) * 1e9, min(real_margins) * 1e9,
-                      min(run_leads) * 1e9, min(delays) * 1e9, max(delays) * 1e9, min(opens) * 1e9,
-                      max(opens) * 1e9, stop * 1e9, min(spare) * 1e9,
-                      " ".join("%d->%s" % (c, "/".join(str(x) for x in later)) for c, later in lost) or "none"))
+    # one session a load, side by side; gathered in LOADS order
+    workers = max(1, min(MAX_SESSIONS, len(LOADS), len(os.sched_getaffinity(0))))
+    stop_all = threading.Event()
+    with ThreadPoolExecutor(workers) as pool:
+        jobs = [pool.submit(guarded, stop_all, run_load, load_folder(folder, cnv_ff, stb_ff), text, names,
+                            gates, vdd, cnv_ff, stb_ff, stop_all)
+                for cnv_ff, stb_ff in LOADS]
+        results, failures = [], []
+        for (cnv_ff, stb_ff), job in zip(LOADS, jobs):
+            where = "%s (%s)" % (load_name(cnv_ff, stb_ff), os.path.basename(load_folder(folder, cnv_ff, stb_ff)))
+            try:
+                result = job.result()
+            except Stopped:
+                continue
+            except Exception as error:  # any failure, named by its load
+                failures.append("%s: %s%s" % (where, "" if isinstance(error, (SessionError, MeasureError))
+                                               else type(error).__name__ + ": ", error))
+                continue
+            if failures:
+                continue
+            try:
+                print(load_line(cnv_ff, stb_ff, result))
+            except MeasureError as error:
+                failures.append("%s: %s" % (where, error))
+                continue
+            print("%s: its session loaded the deck in %.1f s and ran in %.1f s" % (
+                where, result["load_seconds"], result["seconds"]))
             sys.stdout.flush()
-    except (SessionError, MeasureError) as error:
-        session.close()
+            results.append(result)
+    if failures:
+        sys.exit("latch_hold: " + "; ".join(failures))
+    if len(results) != len(LOADS):
+        sys.exit("latch_hold: %d of %d loads ran" % (len(results), len(LOADS)))
+    try:
+        totals = latch_figures.gather(results, CODES)
+    except MeasureError as error:
         sys.exit("latch_hold: %s" % error)
-    session.close()
-    if max(steps) > STEP * 1.001:
-        sys.exit("latch_hold: a time step of %.3g ps" % (max(steps) * 1e12))
+    if totals["max_step"] > STEP * 1.001:
+        sys.exit("latch_hold: a time step of %.3g ps" % (totals["max_step"] * 1e12))
 
-    print("hold_errors = %d" % errors)
-    print("start_errors = %d" % starts)
+    print("hold_errors = %d" % totals["hold_errors"])
+    print("start_errors = %d" % totals["start_errors"])
     print("codes = %d" % CODES)
     print("loads = %d" % len(LOADS))
-    print("hold_margin_ns = %.4f" % (min(margins) * 1e9))
-    print("dl_to_close_ns = %.4f" % (min(leads) * 1e9))
-    print("max_step_ps = %.2f" % (max(steps) * 1e12))
+    print("hold_margin_ns = %.4f" % (totals["hold_margin"] * 1e9))
+    print("dl_to_close_ns = %.4f" % (totals["dl_to_close"] * 1e9))
+    print("max_step_ps = %.2f" % (totals["max_step"] * 1e12))
     print("bench_seconds = %.1f" % (clock.time() - started))
 
 

@@ -112,7 +112,7 @@ def main():
 
         # The probes are independent conversions: they run in PROBE_SESSIONS sessions side by
         # side, since this bench is the last whole-circuit run of the sign-off to end.
-        helpers = [Converter(Ngspice("lookahead.sp", folder, log="probes%d.log" % index), vdd)
+        helpers = [Converter(Ngspice("lookahead.sp", folder, log="probes%d.log" % index, large=True), vdd)
                    for index in range(1, PROBE_SESSIONS)]
         workers = [converter] + helpers
         offsets = PROBES + KICK_PROBES

@@ -1,11 +1,19 @@
 #!/usr/bin/env python3
 """model bench: block runs at this corner, then the converter model's sine and ramp.
 
-The slices' group wiring is read from the converter's top netlist. The group ratios are those of the worst of the fixed mismatch seeds; each slice's offset is its
-toggle point in operating conditions after its own trim search (nominal devices); the decision
+The slices' group wiring is read from the converter's top netlist. The group ratios are those of
+the worst of the fixed mismatch seeds. Each slice's offsets come from its toggle points read at its own
+strobe in the converter's sequence after its own trim search (nominal devices), one with the bit
+just above at 0 and every other higher bit at 1, one with every higher bit at 1. The toggles are
+read on the nominal network, so one unseeded group-ratio run goes with the seeds' runs, and each
+offset is its toggle less that network's threshold error at the toggle's own condition and less
+the change of the slice's own group error from the nominal network to the seed's, which the trim
+search, run on the slice's own network, takes out: the ratio error is counted once, in the
+ratios (itaso/model_params.ratio_corrections). The decision
 delay comes from the slice_delay deck, each slice's time to its strobe from the timing block;
-the comparator's noise is an estimate from .noise on the schematic comparator, the sampler's
-from .noise of the input network.
+they give the decision slack printed per slice. The comparator's noise is an estimate from .noise
+on the schematic comparator, the sampler's from .noise of the input network. The block runs go
+side by side in worker processes (itaso/model_params.py).
 """
 
 import os
@@ -42,6 +50,7 @@ def main():
     print("note: noise_uv_est is the comparator's input-referred noise, an estimate from .noise")
     print("ktc_uv = %.1f" % (params.ktc_v * 1e6))
     print("wiring_canonical = %d" % (groups == converter.canonical_wiring()))
+    converter.print_slack(params)
     for name, value in params.values().items():
         print("param_%s = %.7g" % (name, value))
     for name, value in side.items():

@@ -5,6 +5,7 @@ The plan was reviewed twice before circuits existed, by readers who had no part 
 the requirements and the plan. The first round found DR-1 to DR-10, the second DR-11 to DR-13. The hold that replaced
 re-resolution in the slices (DR-11) changed the architecture, and its own review found DR-14 to DR-16. A review of the
 first whole circuit, by reading its netlists and benches with three short slice transients, found DR-17 to DR-20.
+A review of the drawn slice, the model and the logic found DR-21 to DR-25; the table holds DR-23, whose fix is made.
 Each fix is in the design. The second table below gives the state of each finding now, with the run that shows it.
 
 .. list-table::
@@ -116,6 +117,11 @@ Each fix is in the design. The second table below gives the state of each findin
      - Medium
      - The specification's row stays as it is; the offset bench runs the slice at the corner's own tap times and prints the residual in operating conditions (groups parked and stepped, near VREF/64 and 63 VREF/64) beside it, for the model to take.
      - offset: residual_op_low_mv, residual_op_high_mv and residual_op_mv beside residual_mv.
+   * - DR-23
+     - The model counted lateness twice: its offsets are toggle points read at each slice's own strobe, so they already hold a late decision, and a late rule on top (a decision later than the slice's window reads 0) moved every threshold a further 5.3 mV at tt (delay_ref 31.3 ns, windows 35.8 ns). With slice 2's offset of -10 mV the model converted the code-15 centre to 15 where the transistors give 16. It also interpolated the step error on the share of the higher groups that step, while the error follows the last group to step before release, that of D_(k-1). And it counted the network's ratio error twice: the toggles are read on the nominal network, so each already held that network's threshold error at its condition (0 to -1.86 mV at tt), and the model added VREF sum_j G_j r_j with the worst seed's ratios on top; the MSB took the seed's whole r1 error (-2.59 mV), which its own trim search, on its own network, takes out.
+     - Medium
+     - The model takes the strobe-read toggles without a late rule; delay_ref and each slice's window give a printed decision slack, avail_k - delay_ref. Below the MSB each slice has two offsets keyed on D_(k-1), whatever group it drives: off_k read with D_(k-1) = 0 and the other higher bits 1, off_k_high with every higher bit 1. One unseeded group-ratio run goes with the seeds' runs; each offset is its toggle less the nominal network's threshold error at the toggle's own condition (VREF sum_j G_j r_nom_j less the ideal tap) and less VREF (r_k - r_nom_k), the change of the slice's own group error that its trim search, run with its own group at VREF and the higher groups at VSS, takes out on the seed's network. The MSB's threshold then carries none of its network's r1 error.
+     - tests/test_model.py: StrobeReadToggles (parameters built from toggles read at the strobe give back each toggle point for both values of D_(k-1)), KeyedOffset, Slack, NominalRatiosCountedOnce (with the nominal ratios in use the thresholds at the toggles' conditions are the toggles as measured); tests/test_model_params.py: RatioCountedOnce; model bench at tt (rows sndr, dnl_stretch), which prints decision_slack1_ns to decision_slack6_ns and each toggle with its ratio correction.
 
 
 State of each finding
@@ -188,6 +194,9 @@ schematic; three figures are tt / ss_cold / ff_hot.
    * - DR-20
      - offset: residual_op_mv beside residual_mv
      - Printed: -2.74 to -0.20 mV (ss_cold) and -2.29 to -0.60 mV (ff_hot) over 20 seeds, against a calibration-condition residual of -0.96 to 0.79 mV. The model bench measures every slice in operating conditions at both ends of its range and takes both: slice 2 toggles up to 17.8 mV low (ss_cold) when the higher groups step, which explains code 15 reading 16 (failures log); model SNDR 37.1 / 36.4 / 37.2 dB.
+   * - DR-23
+     - model (rows sndr, dnl_stretch); tests/test_model.py, tests/test_model_params.py
+     - Fixed in the model. At tt only, from the model on block runs of the extracted slice (model bench, signoff sim of 2026-12-25 at 09:18 UTC, worst seed 7 of 20): SNDR 36.59 dB, DNL 0.73 LSB, INL 0.63 LSB with the ratio error counted once, against 36.46 / 0.73 / 0.66 with it counted twice (09:00 UTC) and 37.12 / 0.64 / 0.51 with the late rule and the interpolation as well (08:50 UTC), same netlist; decision slack 4.42 to 5.64 ns; MSB offset +2.62 mV after its trim, its threshold VREF/2 + 0.03 mV; the code-15 centre converts to 16, as in the transistors. ss_cold, ff_hot and the adc bench's row agree not rerun.
 
 Runs at the crossings of the ranges
 -----------------------------------

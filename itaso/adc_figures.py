@@ -1,4 +1,10 @@
-"""Figures of the whole-converter transient: calibration, then one conversion for each level."""
+"""Figures of the whole-converter transients: calibration, then one conversion for each level.
+
+A record is one transient's traces. The calibration record runs from reset through CAL_DONE and
+its first levels; a level record converts further levels after a conversion of the level before
+them. Each level conversion is judged in the record that holds it, and the figures of all the
+records are then put together as one run's.
+"""
 
 import numpy as np
 
@@ -7,16 +13,17 @@ from itaso.measure import MeasureError
 
 SLICES = 6
 BITS = 6
+TRIM_BITS = 4
 
 
 def vectors():
-    """The traces the adc deck writes, in this order."""
+    """The traces the adc decks write, in this order."""
     names = ["v(clk)", "v(rst_n)", "v(caldone)", "v(done)"]
     names += ["v(dout%d)" % bit for bit in range(BITS)]
     names += ["v(xdut.xs%d.dr)" % k for k in range(1, SLICES + 1)]
     names += ["v(xdut.stb%d)" % k for k in range(1, SLICES + 1)]
     names += ["v(xdut.stb)"]
-    names += ["v(t%d_%d)" % (k, b) for k in range(1, SLICES + 1) for b in range(4)]
+    names += ["v(t%d_%d)" % (k, b) for k in range(1, SLICES + 1) for b in range(TRIM_BITS)]
     names += ["i(vdd)", "i(vrefs)"]
     return names
 
@@ -54,27 +61,16 @@ def nearest(times, when, what):
 # bench at ff_hot and ss_cold), all of which a read at + 2 ns would come before
 READ_BEFORE = 2e-9
 READ_AFTER = 20e-9
+READ_DELAY = 20e-9
 
 
-def figures(time, wave, vdd, vref, levels, sample_times, read_delay=20e-9,
-            read_before=READ_BEFORE, read_after=READ_AFTER):
-    """All the adc bench's figures.
+def calibration(time, wave, vdd):
+    """Reset release, CAL_DONE, cal_clocks and the calibration's sampling edges and DONEs.
 
-    levels are (code, vin) pairs; sample_times the nominal sampling edge (CLK falling) of each
-    level's conversion, in the same order. A level is read just after its DONE, then read_before
-    ahead of the next CLK rising crossing, when the calibration logic samples it, and read_after
-    past that crossing, which must come before the next output strobe (STB rising), the first
-    thing that may change DOUT. dout_hold_errors counts the levels whose word at DONE differs from
-    either later read; the level's code is the one read before the edge.
+    cal_clocks counts the CLK rising edges after reset release up to CAL_DONE; the calibration's
+    conversions are those whose sampling edge lies between reset release and CAL_DONE.
     """
-    if len(levels) != len(sample_times):
-        raise MeasureError("one sampling edge per level")
     half = vdd / 2
-    clk = wave["v(clk)"]
-    bits = [wave["v(dout%d)" % bit] for bit in range(BITS)]
-    found = {}
-
-    # calibration
     resets = measure.crossings(time, wave["v(rst_n)"], half, "rise")
     if not len(resets):
         raise MeasureError("RST_N never rises")
@@ -84,77 +80,195 @@ def figures(time, wave, vdd, vref, levels, sample_times, read_delay=20e-9,
     if not len(dones):
         raise MeasureError("CAL_DONE never rises after reset")
     cal_done = float(dones[0])
-    if cal_done > sample_times[0] - 0.5e-6:
-        raise MeasureError("calibration still running at the first level (CAL_DONE at %.3g s)" % cal_done)
-    rises = measure.crossings(time, clk, half, "rise")
-    found["cal_clocks"] = int(np.sum((rises > reset) & (rises <= cal_done)))
+    rises = measure.crossings(time, wave["v(clk)"], half, "rise")
+    pairs = measure.conversions(time, wave["v(clk)"], wave["v(done)"], vdd, reset, cal_done)
+    return {"reset": reset, "cal_done": cal_done,
+            "cal_clocks": int(np.sum((rises > reset) & (rises <= cal_done))), "pairs": pairs}
 
-    # every conversion after reset
-    pairs = measure.conversions(time, clk, wave["v(done)"], vdd, reset, time[-1])
-    found["latency_ns"] = measure.worst_latency(pairs) * 1e9
 
-    # the levels
+def trims_at(time, wave, vdd, when):
+    """The six trim codes on the trim lines at `when` (1 = MSB slice first)."""
+    return [sum(measure.logic_level(measure.value_at(time, wave["v(t%d_%d)" % (k, b)], when), vdd) << b
+                for b in range(TRIM_BITS)) for k in range(1, SLICES + 1)]
+
+
+def level_figures(time, wave, vdd, vref, levels, sample_times, read_delay=READ_DELAY,
+                  read_before=READ_BEFORE, read_after=READ_AFTER):
+    """Each level's conversion in one record, judged as the calibration logic would see it.
+
+    levels are (code, vin) pairs and sample_times each one's nominal sampling edge (CLK falling).
+    A level is read read_delay after its DONE, then read_before ahead of the next CLK rising
+    crossing, when the calibration logic samples it, and read_after past that crossing, which
+    must come before the next output strobe (STB rising), the first thing that may change DOUT.
+    The level's code is the one read before the edge. Its period runs from the CLK rising edge
+    before its sampling edge to the one after it; power is averaged over that period and the
+    supply current over its CLK-high part. Returns one dict a level, in the given order.
+    """
+    if len(levels) != len(sample_times):
+        raise MeasureError("one sampling edge per level")
+    half = vdd / 2
+    clk = wave["v(clk)"]
+    bits = [wave["v(dout%d)" % bit] for bit in range(BITS)]
     falls = measure.crossings(time, clk, half, "fall")
+    rises = measure.crossings(time, clk, half, "rise")
+    dones = measure.crossings(time, wave["v(done)"], half, "rise")
     output_strobes = measure.crossings(time, wave["v(xdut.stb)"], half, "rise")
-    level_pairs = []
-    errors, hold_errors = [], 0
+    decisions = [wave["v(xdut.xs%d.dr)" % k] for k in range(1, SLICES + 1)]
+    strobes = [wave["v(xdut.stb%d)" % k] for k in range(1, SLICES + 1)]
+    supply = -wave["i(vdd)"]
+    reference = -wave["i(vrefs)"]
+    found = []
     for (code, vin), nominal in zip(levels, sample_times):
         fall = nearest(falls, nominal, "sampling edge")
         if abs(fall - nominal) > 50e-9:
             raise MeasureError("no sampling edge near %.4g s" % nominal)
-        pair = next((p for p in pairs if p[0] == fall), None)
-        if pair is None:
-            raise MeasureError("the conversion at %.4g s has no DONE" % fall)
-        level_pairs.append(pair)
+        before = rises[rises < fall]
         after = rises[rises > fall]
-        if not len(after):
-            raise MeasureError("no CLK rising edge after the conversion at %.4g s" % fall)
-        edge = float(after[0])
-        later_strobes = output_strobes[output_strobes > pair[1]]
+        if not len(before) or not len(after):
+            raise MeasureError("the conversion at %.4g s lacks a whole clock period" % fall)
+        start, edge = float(before[-1]), float(after[0])
+        done = dones[(dones > fall) & (dones < edge)]
+        if not len(done):
+            raise MeasureError("the conversion at %.4g s has no DONE" % fall)
+        done = float(done[0])
+        later_strobes = output_strobes[output_strobes > done]
         if len(later_strobes) and later_strobes[0] <= edge + read_after:
             raise MeasureError("the output strobe at %.6g s comes before the read %.3g ns after the CLK"
                                " rising edge at %.6g s" % (later_strobes[0], read_after * 1e9, edge))
-        if pair[1] + read_delay >= edge - read_before:
-            raise MeasureError("DONE at %.6g s leaves no read before the CLK rising edge" % pair[1])
-        at_done = measure.code_at(time, bits, pair[1] + read_delay, vdd)
-        at_read = measure.code_at(time, bits, edge - read_before, vdd)
-        after_edge = measure.code_at(time, bits, edge + read_after, vdd)
-        hold_errors += at_done != at_read or at_done != after_edge
+        if done + read_delay >= edge - read_before:
+            raise MeasureError("DONE at %.6g s leaves no read before the CLK rising edge" % done)
         expected = measure.ideal_code(vin, vref, BITS)
         if expected != code:
             raise MeasureError("level %g V is not in code %d" % (vin, code))
-        errors.append(abs(at_read - expected))
-        found["code_%02d" % code] = at_read
-    found["code_err_lsb"] = max(errors)
-    found["dout_hold_errors"] = hold_errors
-
-    # ripple and strobes
-    decisions = [wave["v(xdut.xs%d.dr)" % k] for k in range(1, SLICES + 1)]
-    strobes = [wave["v(xdut.stb%d)" % k] for k in range(1, SLICES + 1)]
-    windows = []
-    for fall, done in level_pairs:
         inside = output_strobes[(output_strobes > fall) & (output_strobes <= done)]
         if not len(inside):
             raise MeasureError("no output strobe between the sampling edge at %.4g s and DONE" % fall)
-        windows.append((fall, float(inside[0])))
-    margin, ripple = measure.strobe_margin(time, decisions, strobes, vdd, windows)
-    found["strobe_margin_ns"] = margin * 1e9
-    found["ripple_ns"] = ripple * 1e9
-
-    # power over whole periods of the level conversions, ladder off
-    first_rise = float(rises[rises < level_pairs[0][0]][-1])
-    start, stop = measure.whole_periods(time, clk, vdd, first_rise, len(levels))
-    supply = -wave["i(vdd)"]
-    found["power_uw"] = measure.average_power(time, supply, vdd, start, stop) * 1e6
-    found["vref_uw"] = measure.average_power(time, -wave["i(vrefs)"], vref, start, stop) * 1e6
-    high = [(float(r), float(falls[falls > r][0])) for r in rises if start <= r < stop]
-    track = [measure.average_power(time, supply, 1.0, a, b) for a, b in high]
-    found["track_ua"] = float(np.mean(track)) * 1e6
-
-    # trim codes at the end
-    for k in range(1, SLICES + 1):
-        found["trim%d" % k] = sum(measure.logic_level(wave["v(t%d_%d)" % (k, b)][-1], vdd) << b for b in range(4))
+        margin, ripple = measure.strobe_margin(time, decisions, strobes, vdd, [(fall, float(inside[0]))])
+        at_done = measure.code_at(time, bits, done + read_delay, vdd)
+        at_read = measure.code_at(time, bits, edge - read_before, vdd)
+        after_edge = measure.code_at(time, bits, edge + read_after, vdd)
+        found.append({
+            "code": code, "expected": expected, "fall": fall, "done": done, "edge": edge,
+            "at_done": at_done, "at_read": at_read, "after_edge": after_edge,
+            "latency": done - fall, "margin": margin, "ripple": ripple,
+            "power": measure.average_power(time, supply, vdd, start, edge),
+            "vref_power": measure.average_power(time, reference, vref, start, edge),
+            "track": measure.average_power(time, supply, 1.0, start, fall),
+        })
     return found
+
+
+def phase_points(time, clk, done, vdd, start, stop):
+    """Accepted time points in each phase of every whole CLK period that starts in [start, stop).
+
+    A period runs from a CLK rising crossing to the next; its phases are CLK high (rising to
+    falling crossing), the conversion (falling crossing to DONE rising) and idle (DONE to the next
+    rising crossing). Returns a list of (high, conversion, idle) counts, one a period.
+    """
+    half = vdd / 2
+    rises = measure.crossings(time, clk, half, "rise")
+    falls = measure.crossings(time, clk, half, "fall")
+    dones = measure.crossings(time, done, half, "rise")
+    counts = []
+    for rise, next_rise in zip(rises[:-1], rises[1:]):
+        if not start <= rise < stop:
+            continue
+        fall = falls[(falls > rise) & (falls < next_rise)]
+        if not len(fall):
+            raise MeasureError("no CLK falling edge in the period from %.6g s" % rise)
+        fall = fall[0]
+        finish = dones[(dones > fall) & (dones < next_rise)]
+        if not len(finish):
+            raise MeasureError("no DONE in the period from %.6g s" % rise)
+        finish = finish[0]
+
+        def count(a, b):
+            return int(np.sum((time >= a) & (time < b)))
+        counts.append((count(rise, fall), count(fall, finish), count(finish, next_rise)))
+    return counts
+
+
+def largest_step_near(time, edges, before, after):
+    """The longest accepted step that overlaps [edge - before, edge + after] for any edge that
+    the record spans; 0 if it spans none."""
+    steps = np.diff(time)
+    worst = 0.0
+    for edge in edges:
+        if edge - before < time[0] or edge + after > time[-1]:
+            continue
+        overlapping = (time[1:] > edge - before) & (time[:-1] < edge + after)
+        if not np.any(overlapping):
+            raise MeasureError("no time step near the edge at %.6g s" % edge)
+        worst = max(worst, float(steps[overlapping].max()))
+    return worst
+
+
+def median_points(counts, what):
+    """The median count of each phase over periods, as whole numbers."""
+    if not counts:
+        raise MeasureError("no whole %s periods to count points in" % what)
+    return [int(round(float(np.median([period[phase] for period in counts])))) for phase in range(3)]
+
+
+def combine(calibration_record, level_records, vdd, levels):
+    """One run's figures from the calibration record and the level records.
+
+    calibration_record: (time, wave, calibration(...)) of the transient that ran the calibration.
+    level_records: (time, wave, level_figures(...) results, indices into levels) of each
+    record that converts levels, the calibration record among them if it does. Every level must
+    be converted exactly once, and every level record must show the trims that the calibration
+    left.
+    """
+    time, wave, cal = calibration_record
+    found = {"cal_clocks": cal["cal_clocks"]}
+    trims = trims_at(time, wave, vdd, time[-1])
+    for k, code in enumerate(trims, 1):
+        found["trim%d" % k] = code
+
+    per_level = {}
+    for level_time, level_wave, results, indices in level_records:
+        if len(results) != len(indices):
+            raise MeasureError("a level record holds %d results for %d levels" % (len(results), len(indices)))
+        if trims_at(level_time, level_wave, vdd, level_time[-1]) != trims:
+            raise MeasureError("a level record's trims differ from the calibration's")
+        for index, result in zip(indices, results):
+            if index in per_level:
+                raise MeasureError("level %d converted twice" % index)
+            per_level[index] = result
+    if sorted(per_level) != list(range(len(levels))):
+        raise MeasureError("levels %s not converted" % sorted(set(range(len(levels))) - set(per_level)))
+
+    ordered = [per_level[index] for index in range(len(levels))]
+    latencies = [done - fall for fall, done in cal["pairs"]] + [r["latency"] for r in ordered]
+    found["latency_ns"] = max(latencies) * 1e9
+    found["code_err_lsb"] = max(abs(r["at_read"] - r["expected"]) for r in ordered)
+    found["dout_hold_errors"] = sum(r["at_done"] != r["at_read"] or r["at_done"] != r["after_edge"]
+                                    for r in ordered)
+    margins = [r["margin"] for r in ordered if np.isfinite(r["margin"])]
+    found["strobe_margin_ns"] = (min(margins) if margins else float("inf")) * 1e9
+    found["ripple_ns"] = max(r["ripple"] for r in ordered) * 1e9
+    found["power_uw"] = float(np.mean([r["power"] for r in ordered])) * 1e6
+    found["vref_uw"] = float(np.mean([r["vref_power"] for r in ordered])) * 1e6
+    found["track_ua"] = float(np.mean([r["track"] for r in ordered])) * 1e6
+    for r in ordered:
+        name = "%02d" % r["code"]
+        found["code_" + name] = r["at_read"]
+        found["hold_%s_done" % name] = r["at_done"]
+        found["hold_%s_after" % name] = r["after_edge"]
+        found["latency_%s_ns" % name] = r["latency"] * 1e9
+        if np.isfinite(r["margin"]):
+            found["margin_%s_ns" % name] = r["margin"] * 1e9
+        found["power_%s_uw" % name] = r["power"] * 1e6
+    return found
+
+
+def figures(time, wave, vdd, vref, levels, sample_times, **reads):
+    """All the figures of one record that holds both the calibration and every level."""
+    cal = calibration(time, wave, vdd)
+    if cal["cal_done"] > sample_times[0] - 0.5e-6:
+        raise MeasureError("calibration still running at the first level (CAL_DONE at %.3g s)" % cal["cal_done"])
+    results = level_figures(time, wave, vdd, vref, levels, sample_times, **reads)
+    return combine((time, wave, cal), [(time, wave, results, list(range(len(levels))))], vdd, levels)
 
 
 def model_agreement(levels, found, model_codes):
@@ -174,3 +288,10 @@ def model_agreement(levels, found, model_codes):
         codes["model_" + name] = int(model_code)
         differences.append(abs(int(model_code) - found[name]))
     return max(differences), codes
+
+
+def differing(levels, found, codes):
+    """The levels whose model code differs from the transistors', as 'level:transistor/model'."""
+    pairs = ["%d:%d/%d" % (code, found["code_%02d" % code], codes["model_code_%02d" % code])
+             for code, _ in levels if found["code_%02d" % code] != codes["model_code_%02d" % code]]
+    return " ".join(pairs) if pairs else "none"

@@ -167,3 +167,51 @@ def vector(net, prefix="xl"):
     if not NAME.match(net):
         raise MeasureError("net name %r is not a plain node name" % net)
     return "v(%s.%s)" % (prefix, net)
+
+
+# gathering the loads' sessions
+
+def in_code_order(found, count):
+    """The values of found, {code: value}, for codes 0 to count - 1 in code order; a missing or
+    extra code is an error."""
+    if sorted(found) != list(range(count)):
+        missing = sorted(set(range(count)) - set(found))
+        extra = sorted(set(found) - set(range(count)))
+        raise MeasureError("codes missing %s, extra %s" % (missing or "none", extra or "none"))
+    return [found[code] for code in range(count)]
+
+
+def gather(loads, codes):
+    """The bench's figures over all loads, from each load's results, whichever session ended first.
+
+    loads is a list of dicts, one a load: "reads", (word at the start, [later words]) for each
+    of codes 0 to codes - 1 in code order; "margins" and "leads", in seconds; "steps", each
+    run's largest step. Returns hold_errors and start_errors (summed), hold_margin and
+    dl_to_close (the least) and max_step (the largest).
+    """
+    if not loads:
+        raise MeasureError("no loads")
+    totals = {"hold_errors": 0, "start_errors": 0, "margins": [], "leads": [], "steps": []}
+    for index, load in enumerate(loads):
+        for key in ("reads", "margins", "leads", "steps"):
+            if not isinstance(load.get(key), (list, tuple)) or not load[key]:
+                raise MeasureError("load %d has no %s" % (index, key))
+        for key in ("margins", "leads", "steps"):
+            try:
+                values = np.asarray(load[key], dtype=float)
+            except (TypeError, ValueError):
+                values = np.array([np.nan])
+            if values.ndim != 1 or not np.all(np.isfinite(values)):
+                raise MeasureError("load %d: %s are not finite numbers" % (index, key))
+            totals[key] += [float(value) for value in values]
+        reads = load["reads"]
+        if len(reads) != codes:
+            raise MeasureError("load %d has %d reads, not %d" % (index, len(reads), codes))
+        if not all(isinstance(read, (list, tuple)) and len(read) == 2 and isinstance(read[1], (list, tuple))
+                   for read in reads):
+            raise MeasureError("load %d: a read is not (word at the start, [later words])" % index)
+        totals["hold_errors"] += hold_errors(reads)
+        totals["start_errors"] += sum(start != code for code, (start, _) in enumerate(reads))
+    return {"hold_errors": totals["hold_errors"], "start_errors": totals["start_errors"],
+            "hold_margin": min(totals["margins"]), "dl_to_close": min(totals["leads"]),
+            "max_step": max(totals["steps"])}

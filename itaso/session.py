@@ -1,7 +1,9 @@
 """An interactive ngspice session driven through its pipe mode, one command batch at a time."""
 
+import fcntl
 import os
 import subprocess
+import threading
 from collections import namedtuple
 
 Signoff = namedtuple("Signoff", "folder header netlist vdd temp vref")
@@ -25,13 +27,60 @@ class SessionError(RuntimeError):
 
 MARK = "@@done@@"
 
+# A whole-converter ngspice holds about 1.6 GB, and several benches start them while CI runs, so
+# a start that comes in the middle of a run waits for room: one at a time, under a lock that all
+# the benches share, until the machine has FREE_KB available, and holding the lock until the new
+# process has taken READY_KB (or ended), so that the next start sees what this one took.
+MEMORY_LOCK = "/tmp/itaso-ngspice-start.lock"
+FREE_KB = 4_000_000
+READY_KB = 1_000_000
+
+
+def available_kb(meminfo="/proc/meminfo"):
+    """MemAvailable in kB; an unreadable or garbled file is an error."""
+    with open(meminfo) as handle:
+        for line in handle:
+            name, _, value = line.partition(":")
+            if name == "MemAvailable":
+                fields = value.split()
+                if len(fields) != 2 or fields[1] != "kB" or not fields[0].isdigit():
+                    raise SessionError("%s: garbled MemAvailable line %r" % (meminfo, line.strip()))
+                return int(fields[0])
+    raise SessionError("%s has no MemAvailable line" % meminfo)
+
+
+def resident_kb(pid):
+    """VmRSS of a process in kB, 0 once it has ended."""
+    try:
+        with open("/proc/%d/status" % pid) as handle:
+            for line in handle:
+                if line.startswith("VmRSS:"):
+                    return int(line.split()[1])
+    except FileNotFoundError:
+        pass
+    return 0
+
+
+def start_large(argv, free_kb=FREE_KB, ready_kb=READY_KB, **options):
+    """Popen(argv) for a whole-converter ngspice, started only when the machine has room for it."""
+    pause = threading.Event()
+    with open(MEMORY_LOCK, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        while available_kb() < free_kb:
+            pause.wait(5)
+        process = subprocess.Popen(argv, **options)
+        while process.poll() is None and resident_kb(process.pid) < ready_kb:
+            pause.wait(1)
+    return process
+
 
 class Ngspice:
     """One interactive ngspice session fed through its pipe mode."""
 
-    def __init__(self, deck, folder, log="ngspice.log"):
+    def __init__(self, deck, folder, log="ngspice.log", large=False):
         self.log = open(os.path.join(folder, log), "w")
-        self.process = subprocess.Popen(
+        start = start_large if large else subprocess.Popen
+        self.process = start(
             ["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.run("echo start")

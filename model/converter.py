@@ -1,7 +1,29 @@
 """Behavioural model of the six-slice asynchronous SAR converter, as its equations describe it.
 
 Slice k decides D_k = [vin > T_k], T_k = VREF (sum_{j<k} D_j r_j + r_k) + off_k, with the
-sampler's kT/C noise, each comparator's noise and a decision delay that may miss its strobe.
+sampler's kT/C noise and each comparator's noise.
+
+The offsets come from toggle points read at each slice's own strobe in the converter's sequence,
+so they already hold whatever lateness the comparator has: the model applies no late rule of its
+own (the other choice, offsets read with a long window and a late rule on top, is not taken).
+Below the MSB a slice has two offsets, keyed on D_(k-1), the decision of the slice just above,
+whose group steps last before slice k is released: off_k, read with D_(k-1) = 0 and every other
+higher bit 1, and off_k_high, read with every higher bit 1. The MSB has one offset.
+
+The ratios r_j are the network's, mismatch included, and the offsets hold no ratio error of
+their own: the toggles are read on the nominal network, so the block runs take from each the
+nominal network's threshold error at its own condition, VREF sum_j G_j r_nom_j less the ideal
+tap, and, where each slice's trim is searched, the change of its own group's error from the
+nominal network to the one in use, VREF (r_k - r_nom_k), which that search takes out
+(itaso/model_params.ratio_corrections). The MSB's threshold
+is then its toggle as measured, with none of its network's r1 error, which its trim search on
+that network takes out; a lower slice's carries the error of the groups above it at 1, and none
+of its own group's. With the nominal ratios in use, the thresholds at the toggles' conditions
+are the toggles as measured.
+
+The comparator's delay at half an LSB of overdrive (delay_ref_ns) and each slice's time from
+release to strobe (avail_k_ns) give one printed figure a slice, the decision slack
+avail_k - delay_ref: near or below zero it says that the toggles include lateness.
 """
 
 import dataclasses
@@ -21,8 +43,8 @@ NAMES = (
     ["vref"]
     + [f"r{k}" for k in SLICES]
     + [f"off{k}_v" for k in SLICES]
-    + [f"off{k}_high_v" for k in SLICES]
-    + ["noise_v", "ktc_v", "delay_ref_ns", "overdrive_ref_v"]
+    + [f"off{k}_high_v" for k in SLICES[1:]]
+    + ["noise_v", "ktc_v", "delay_ref_ns"]
     + [f"avail{k}_ns" for k in SLICES]
 )
 
@@ -72,19 +94,16 @@ class Parameters:
     noise_v: float
     ktc_v: float
     delay_ref_ns: float
-    overdrive_ref_v: float
     available_ns: tuple
     wiring: dict = dataclasses.field(default_factory=canonical_wiring)
+    # off_k_high by slice; the MSB's entry is its one offset, off1
     offsets_high_v: tuple = None
 
     def __post_init__(self):
         _check_wiring(self.wiring)
         if self.offsets_high_v is None:
             object.__setattr__(self, "offsets_high_v", self.offsets_v)
-        _require(len(self.offsets_high_v) == BITS, f"offsets_high_v needs {BITS} values")
-        for k, offset in zip(SLICES, self.offsets_high_v):
-            _require(abs(offset) <= LARGEST_FRACTION * self.vref, f"off{k}_high_v = {offset} is beyond VREF/8")
-        for field in ("ratios", "offsets_v", "available_ns"):
+        for field in ("ratios", "offsets_v", "offsets_high_v", "available_ns"):
             _require(len(getattr(self, field)) == BITS, f"{field} needs {BITS} values")
         largest = LARGEST_FRACTION * self.vref
         _require(self.vref > 0, f"vref = {self.vref} is not positive")
@@ -93,11 +112,12 @@ class Parameters:
                      f"r{k} = {r} is more than {RATIO_TOLERANCE:.0%} from 2^-{k}")
         for k, offset in zip(SLICES, self.offsets_v):
             _require(abs(offset) <= largest, f"off{k}_v = {offset} is beyond VREF/8")
+        _require(self.offsets_high_v[0] == self.offsets_v[0], "the MSB has one offset, off1_v")
+        for k, offset in zip(SLICES, self.offsets_high_v):
+            _require(abs(offset) <= largest, f"off{k}_high_v = {offset} is beyond VREF/8")
         _require(0 <= self.noise_v <= largest, f"noise_v = {self.noise_v} is outside 0..VREF/8")
         _require(0 <= self.ktc_v <= largest, f"ktc_v = {self.ktc_v} is outside 0..VREF/8")
         _require(self.delay_ref_ns > 0, f"delay_ref_ns = {self.delay_ref_ns} is not positive")
-        _require(0 < self.overdrive_ref_v <= self.vref,
-                 f"overdrive_ref_v = {self.overdrive_ref_v} is outside 0..VREF")
         for k, available in zip(SLICES, self.available_ns):
             _require(available > 0, f"avail{k}_ns = {available} is not positive")
 
@@ -112,11 +132,10 @@ class Parameters:
             vref=number["vref"],
             ratios=tuple(number[f"r{k}"] for k in SLICES),
             offsets_v=tuple(number[f"off{k}_v"] for k in SLICES),
-            offsets_high_v=tuple(number[f"off{k}_high_v"] for k in SLICES),
+            offsets_high_v=(number["off1_v"],) + tuple(number[f"off{k}_high_v"] for k in SLICES[1:]),
             noise_v=number["noise_v"],
             ktc_v=number["ktc_v"],
             delay_ref_ns=number["delay_ref_ns"],
-            overdrive_ref_v=number["overdrive_ref_v"],
             available_ns=tuple(number[f"avail{k}_ns"] for k in SLICES),
             wiring=canonical_wiring() if wiring is None else wiring,
         )
@@ -131,41 +150,35 @@ class Parameters:
             noise_v=0.0,
             ktc_v=0.0,
             delay_ref_ns=1.0,
-            overdrive_ref_v=vref / 128,
             available_ns=(math.inf,) * BITS,
         )
 
     def values(self):
         """The named numbers, as from_values takes them."""
-        return dict(zip(NAMES, [self.vref, *self.ratios, *self.offsets_v, *self.offsets_high_v, self.noise_v,
-                                self.ktc_v, self.delay_ref_ns, self.overdrive_ref_v,
-                                *self.available_ns]))
+        return dict(zip(NAMES, [self.vref, *self.ratios, *self.offsets_v, *self.offsets_high_v[1:],
+                                self.noise_v, self.ktc_v, self.delay_ref_ns, *self.available_ns]))
 
 
 def threshold_v(params, k, decisions):
-    """T_k = VREF sum_j G_kj r_j + off_k for slice k (1 = MSB), where G_kj is the level of its
-    group j's input: D_j above it, 1 at j = k and 0 below as wired canonically.
+    """T_k = VREF sum_j G_kj r_j + off for slice k (1 = MSB), where G_kj is the level of its
+    group j's input as wired: D_j above it, 1 at j = k and 0 below, canonically.
 
-    A group on a decision waits at VREF and steps to 0 when its bit is 0, and those steps move
-    the slice's offset: off_k runs linearly in the stepped share S = sum (1 - D_j) r_j of the
-    decision groups, from off_high (no group steps) to off (every one steps).
+    decisions holds D_1..D_(k-1). off is off_k when D_(k-1) = 0 and off_k_high when
+    D_(k-1) = 1, whichever group D_(k-1) drives; the MSB has one offset.
     """
     def level(net):
         return 1.0 if net == "VDD" else 0.0 if net == "VSS" else decisions[int(net[1:]) - 1]
-    inputs = list(zip(params.wiring[k], params.ratios))
-    weight = sum(level(net) * r_j for net, r_j in inputs)
-    stepping = sum(r_j for net, r_j in inputs if net.startswith("D"))
-    off, off_high = params.offsets_v[k - 1], params.offsets_high_v[k - 1]
-    if stepping == 0:
-        return params.vref * weight + off
-    stepped = sum((1.0 - level(net)) * r_j for net, r_j in inputs if net.startswith("D"))
-    return params.vref * weight + off_high + (off - off_high) * stepped / stepping
+    weight = sum(level(net) * r_j for net, r_j in zip(params.wiring[k], params.ratios))
+    if k == 1:
+        return params.vref * weight + params.offsets_v[0]
+    off = np.where(np.asarray(decisions[k - 2]) > 0.5, params.offsets_high_v[k - 1], params.offsets_v[k - 1])
+    return params.vref * weight + off
 
 
-def delay_ns(params, overdrive_v):
-    """delay = delay_ref (v_ref / v)^(1/3): three integrating stages, output ~ v t^3."""
-    with np.errstate(divide="ignore"):
-        return params.delay_ref_ns * (params.overdrive_ref_v / np.asarray(overdrive_v)) ** (1 / 3)
+def decision_slack_ns(params):
+    """avail_k - delay_ref for each slice (ns): the window left after the comparator's delay at
+    half an LSB of overdrive."""
+    return tuple(available - params.delay_ref_ns for available in params.available_ns)
 
 
 def _draw(rng, rms, shape):
@@ -181,10 +194,7 @@ def convert(params, vin, rng=None):
     decisions = []
     for k in SLICES:
         v = sampled + _draw(rng, params.noise_v, vin.shape) - threshold_v(params, k, decisions)
-        late = delay_ns(params, np.abs(v)) > params.available_ns[k - 1]
-        # a late decision latches D = 0: the decision gate holds DR low until the third stage
-        # leaves its trip point, so a late boundary moves up by the overdrive it misses
-        decisions.append((v > 0) & ~late)
+        decisions.append(v > 0)
     return sum(D_k.astype(int) << (BITS - k) for k, D_k in zip(SLICES, decisions))
 
 
@@ -232,8 +242,7 @@ def linearity(params, points_per_code=256, seed=1):
 
     The LSB and the INL line are the endpoint ones (through boundaries 1 and 63); codes 0 and
     63 are left out (nan). DNL[m] is code m's width less one, INL[m] the deviation of boundary m
-    (the lower edge of code m); a missing code has DNL = -1. A late decision reads 0, so it
-    moves its boundary up and shows here as well as in the SNDR.
+    (the lower edge of code m); a missing code has DNL = -1.
     """
     vin, step = ramp(params.vref, points_per_code)
     codes = convert(params, vin, np.random.default_rng(seed))
@@ -268,6 +277,13 @@ def read_parameters(path):
     return Parameters.from_values(values)
 
 
+def print_slack(params):
+    for k, slack in zip(SLICES, decision_slack_ns(params)):
+        print(f"decision_slack{k}_ns = {slack:.3f}")
+    print("note: decision_slackK_ns is avail_k - delay_ref; near or below 0 the offsets, toggles read "
+          "at the strobe, include lateness")
+
+
 def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m model.converter PARAMS_FILE", file=sys.stderr)
@@ -287,6 +303,7 @@ def main(argv):
     print(f"noise_uv_est = {params.noise_v * 1e6:.1f}")
     print("note: noise_uv_est is the comparator's input-referred noise, an estimate from .noise")
     print(f"ktc_uv = {params.ktc_v * 1e6:.1f}")
+    print_slack(params)
     for name, value in params.values().items():
         print(f"param_{name} = {value:.6g}")
     return 0

@@ -127,6 +127,117 @@ class FiguresTest(unittest.TestCase):
             run.figures()
 
 
+class SplitRecordsTest(unittest.TestCase):
+    """The same run cut into a calibration record and level records gives the same figures."""
+
+    def setUp(self):
+        self.run = SyntheticRun([31, 51, 12, 0], [230e-9, 260e-9, 240e-9, 250e-9])
+        self.whole = self.run.figures()
+
+    def cut(self, start, stop):
+        inside = (self.run.time >= start) & (self.run.time <= stop)
+        return self.run.time[inside], {name: trace[inside] for name, trace in self.run.wave.items()}
+
+    def records(self, split):
+        run = self.run
+        time, wave = self.cut(0, run.sample_times[split - 1] + PERIOD / 2 + 100e-9)
+        cal = adc_figures.calibration(time, wave, VDD)
+        first = adc_figures.level_figures(time, wave, VDD, 1.0, run.levels[:split], run.sample_times[:split])
+        later_time, later_wave = self.cut(run.sample_times[split] - PERIOD, run.time[-1])
+        later = adc_figures.level_figures(later_time, later_wave, VDD, 1.0, run.levels[split:], run.sample_times[split:])
+        return (time, wave, cal), [(time, wave, first, list(range(split))),
+                                   (later_time, later_wave, later, list(range(split, len(run.levels))))]
+
+    def test_split_equals_whole(self):
+        cal, levels = self.records(2)
+        split = adc_figures.combine(cal, levels, VDD, self.run.levels)
+        for name in ("code_err_lsb", "cal_clocks", "dout_hold_errors", "trim3", "code_51", "hold_51_after"):
+            self.assertEqual(split[name], self.whole[name], name)
+        for name in ("latency_ns", "strobe_margin_ns", "power_uw", "track_ua", "vref_uw", "latency_12_ns"):
+            self.assertAlmostEqual(split[name], self.whole[name], delta=1e-6, msg=name)
+        self.assertAlmostEqual(split["latency_51_ns"], 260, delta=1.5)
+
+    def test_level_converted_twice_or_never_fails(self):
+        cal, levels = self.records(2)
+        twice = levels + [levels[1]]
+        with self.assertRaisesRegex(MeasureError, "twice"):
+            adc_figures.combine(cal, twice, VDD, self.run.levels)
+        with self.assertRaisesRegex(MeasureError, "not converted"):
+            adc_figures.combine(cal, levels[:1], VDD, self.run.levels)
+
+    def test_level_record_with_other_trims_fails(self):
+        cal, levels = self.records(2)
+        later_time, later_wave, results, indices = levels[1]
+        later_wave = dict(later_wave)
+        later_wave["v(t3_0)"] = VDD - later_wave["v(t3_0)"]
+        with self.assertRaisesRegex(MeasureError, "trims"):
+            adc_figures.combine(cal, [levels[0], (later_time, later_wave, results, indices)], VDD, self.run.levels)
+
+    def test_worst_latency_in_either_record(self):
+        # the worst conversion is in the first record one way and in the later one the other way
+        for latencies, worst in (([300e-9, 200e-9, 210e-9, 220e-9], 300), ([200e-9, 210e-9, 220e-9, 310e-9], 310)):
+            self.run = SyntheticRun([31, 51, 12, 0], latencies)
+            cal, levels = self.records(2)
+            self.assertAlmostEqual(adc_figures.combine(cal, levels, VDD, self.run.levels)["latency_ns"], worst,
+                                   delta=1.5)
+
+
+class PhasePointsTest(unittest.TestCase):
+    def test_known_counts(self):
+        # 1 ns grid: CLK high 2500 points, conversion up to DONE 230 ns, idle the rest
+        run = SyntheticRun([31, 32], [230e-9, 230e-9])
+        t0 = run.sample_times[0] - PERIOD / 2 - 1e-6
+        counts = adc_figures.phase_points(run.time, run.wave["v(clk)"], run.wave["v(done)"], VDD, t0, t0 + 2e-6)
+        self.assertEqual(len(counts), 1)
+        high, conversion, idle = counts[0]
+        self.assertAlmostEqual(high, 2500, delta=2)
+        self.assertAlmostEqual(conversion, 230, delta=2)
+        self.assertAlmostEqual(idle, 2270, delta=2)
+
+    def test_denser_steps_are_counted(self):
+        run = SyntheticRun([31, 32], [230e-9, 230e-9])
+        fall = run.sample_times[0]
+        extra = fall + 100e-9 + np.arange(1, 100) * 1e-11
+        time = np.sort(np.concatenate([run.time, extra]))
+        wave = {name: np.interp(time, run.time, trace) for name, trace in run.wave.items()}
+        counts = adc_figures.phase_points(time, wave["v(clk)"], wave["v(done)"], VDD, fall - PERIOD / 2 - 1e-9, fall)
+        self.assertAlmostEqual(counts[0][1], 230 + 99, delta=2)
+        self.assertAlmostEqual(counts[0][0], 2500, delta=2)
+
+    def test_median_and_empty(self):
+        self.assertEqual(adc_figures.median_points([(1, 10, 5), (3, 30, 5), (2, 20, 7)], "test"), [2, 20, 5])
+        with self.assertRaises(MeasureError):
+            adc_figures.median_points([], "test")
+
+    def test_period_without_done_fails(self):
+        run = SyntheticRun([31, 32], [230e-9, 230e-9])
+        fall = run.sample_times[0]
+        run.wave["v(done)"][(run.time > fall) & (run.time < fall + PERIOD / 2)] = 0.0
+        with self.assertRaisesRegex(MeasureError, "no DONE"):
+            adc_figures.phase_points(run.time, run.wave["v(clk)"], run.wave["v(done)"], VDD,
+                                     fall - PERIOD / 2 - 1e-9, fall)
+
+
+class EdgeStepTest(unittest.TestCase):
+    def test_known_step_across_an_edge(self):
+        # 1 ns grid with one 3 ns step from 10 to 13 ns: an edge at 12 ns sees it, one at 20 ns doesn't
+        time = np.concatenate([np.arange(0, 11e-9, 1e-9), np.arange(13e-9, 30e-9, 1e-9)])
+        self.assertAlmostEqual(adc_figures.largest_step_near(time, [12e-9], 0.5e-9, 1e-9), 3e-9, delta=1e-15)
+        self.assertAlmostEqual(adc_figures.largest_step_near(time, [20e-9], 0.5e-9, 1e-9), 1e-9, delta=1e-15)
+        # the step just before the window's start counts only if it reaches into it
+        self.assertAlmostEqual(adc_figures.largest_step_near(time, [14.2e-9], 0.5e-9, 1e-9), 1e-9, delta=1e-15)
+        self.assertAlmostEqual(adc_figures.largest_step_near(time, [13.3e-9], 0.5e-9, 1e-9), 3e-9, delta=1e-15)
+
+    def test_worst_of_several_edges_in_either_order(self):
+        time = np.concatenate([np.arange(0, 11e-9, 1e-9), np.arange(13e-9, 30e-9, 0.5e-9)])
+        for edges in ([12e-9, 20e-9], [20e-9, 12e-9]):
+            self.assertAlmostEqual(adc_figures.largest_step_near(time, edges, 0.5e-9, 1e-9), 3e-9, delta=1e-15)
+
+    def test_edges_outside_the_record_are_left_out(self):
+        time = np.arange(0, 30e-9, 1e-9)
+        self.assertEqual(adc_figures.largest_step_near(time, [-5e-9, 40e-9], 0.5e-9, 1e-9), 0.0)
+
+
 class LevelsFileTest(unittest.TestCase):
     def test_project_levels(self):
         path = os.path.join(os.path.dirname(__file__), "cases", "levels.txt")
@@ -167,6 +278,13 @@ class ModelAgreement(unittest.TestCase):
     def test_missing_transistor_code(self):
         with self.assertRaises(MeasureError):
             adc_figures.model_agreement(self.LEVELS, {"code_00": 0, "code_63": 63}, [0, 15, 63])
+
+    def test_differing_codes_named(self):
+        found = {"code_00": 0, "code_15": 16, "code_63": 63}
+        codes = {"model_code_00": 0, "model_code_15": 15, "model_code_63": 62}
+        self.assertEqual(adc_figures.differing(self.LEVELS, found, codes), "15:16/15 63:63/62")
+        codes = {"model_code_00": 0, "model_code_15": 16, "model_code_63": 63}
+        self.assertEqual(adc_figures.differing(self.LEVELS, found, codes), "none")
 
     def test_wrong_count_or_code(self):
         found = {"code_00": 0, "code_15": 15, "code_63": 63}

@@ -1,4 +1,7 @@
 import math
+import os
+import re
+import tempfile
 import unittest
 
 from itaso import cap_ratio as cr
@@ -179,6 +182,75 @@ class Figures(unittest.TestCase):
                 cr.mid_shift_mv(bad, 1.0)
         with self.assertRaises(cr.CapRatioError):
             cr.threshold_err_mv(IDEAL, float("inf"))
+
+
+def printed_reads(runs, units, gain=0.9, settle_v=(0.0,) * 8, missing=None):
+    """The text ngspice prints for the bench's reads, from a network of the given group sizes:
+    the top plate sits at 0.6 V before CNV and steps by gain (null - vin); settle_v[i] is how
+    much conversion i still moves between the two late reads."""
+    nulls, step = network(units, gain=gain)
+    lines = []
+    for index, (pattern, vin) in enumerate(runs):
+        after = 0.6 + step(pattern, vin)
+        reads = {"vb": 0.6, "vs": after - settle_v[index], "va": after}
+        for kind, value in reads.items():
+            name = "%s%d" % (kind, index)
+            if name != missing:
+                lines.append("%s                 =  %.12e" % (name, value))
+    return "\n".join(lines) + "\n"
+
+
+class Bench(unittest.TestCase):
+    def test_conversions(self):
+        self.assertEqual(cr.conversions(1.0), [(0, -0.002), (0, 0.002), (1, 0.5), (2, 0.25), (3, 0.125),
+                                              (4, 0.0625), (5, 0.03125), (6, 0.015625)])
+        self.assertEqual(cr.conversions(1.2)[2], (1, 0.6))
+
+    def test_deck(self):
+        runs = cr.conversions(1.0)
+        with tempfile.TemporaryDirectory() as folder:
+            path = cr.write_deck(folder, "/kit/header.spice", "/run/cells.spice", 1.8, runs)
+            self.assertEqual(path, os.path.join(folder, "cap_ratio.sp"))
+            with open(path) as handle:
+                text = handle.read()
+        self.assertIn(".include /kit/header.spice\n.include /run/cells.spice\n", text)
+        self.assertIn("tran 1n 360n\n", text)
+        self.assertIn("meas tran va7 find v(xs.top) at=355n", text)
+        self.assertEqual(len(re.findall(r"^meas tran (vb|vs|va)\d ", text, re.M)), 24)
+        # group 3 is at VDD only in conversion 4, where pattern 3 runs
+        points = re.search(r"^VG3 g3 0 pwl\((.*)\)$", text, re.M).group(1).split()
+        times = [float(t.rstrip("n")) for t in points[0::2]]
+        levels = [float(v) for v in points[1::2]]
+        for index in range(len(runs)):
+            middle = index * cr.CYCLE + cr.T_CNV + 5
+            level = next(v for t, v in reversed(list(zip(times, levels))) if t <= middle)
+            self.assertEqual(level, 1.8 if index == 4 else 0.0, index)
+
+    def test_analyse_known_network(self):
+        runs = cr.conversions(1.0)
+        figures = cr.analyse(printed_reads(runs, [32, 17, 8, 4, 2, 1], gain=0.85), runs, 1.0)
+        self.assertAlmostEqual(figures["gain"], 0.85, places=9)
+        self.assertAlmostEqual(figures["r"][1], 17 / 65, places=9)
+        self.assertAlmostEqual(figures["r"][0], 32 / 65, places=9)
+        self.assertAlmostEqual(figures["threshold_err_mv"], cr.threshold_err_mv(figures["r"], 1.0), places=12)
+        self.assertAlmostEqual(figures["mid_shift_mv"], 1e3 * (32 / 65 - 0.5), places=6)
+
+    def test_settle_is_worst_either_order(self):
+        runs = cr.conversions(1.0)
+        for settle in ((5e-6,) + (0.0,) * 6 + (-12e-6,), (12e-6,) + (0.0,) * 6 + (5e-6,)):
+            with self.subTest(settle=settle):
+                figures = cr.analyse(printed_reads(runs, [32, 16, 8, 4, 2, 1], settle_v=settle), runs, 1.0)
+                self.assertAlmostEqual(figures["settle"], 12e-6, places=12)
+
+    def test_analyse_fails(self):
+        runs = cr.conversions(1.0)
+        moving = (0.0,) * 7 + (30e-6,)
+        for text in (printed_reads(runs, [32, 16, 8, 4, 2, 1], settle_v=moving),
+                     printed_reads(runs, [32, 16, 8, 4, 2, 1], missing="va5"),
+                     printed_reads(runs, [32, 16, 8, 4, 2, 1]).replace("vb3", "vb3 = failed\nvbx"),
+                     printed_reads(runs, [32, 16, 8, 4, 2, 1], gain=-0.5)):
+            with self.assertRaises(cr.CapRatioError):
+                cr.analyse(text, runs, 1.0)
 
 
 if __name__ == "__main__":

@@ -151,5 +151,46 @@ class HoldErrorsTest(unittest.TestCase):
             latch_figures.hold_errors([(5, [])])
 
 
+def load(reads, margins, leads, steps):
+    return {"reads": reads, "margins": margins, "leads": leads, "steps": steps}
+
+
+class InCodeOrderTest(unittest.TestCase):
+    def test_code_order(self):
+        self.assertEqual(latch_figures.in_code_order({2: "c", 0: "a", 1: "b"}, 3), ["a", "b", "c"])
+
+    def test_missing_or_extra_code_fails(self):
+        with self.assertRaises(MeasureError):
+            latch_figures.in_code_order({0: "a", 2: "c"}, 3)
+        with self.assertRaises(MeasureError):
+            latch_figures.in_code_order({0: "a", 1: "b", 2: "c", 3: "d"}, 3)
+
+
+class GatherTest(unittest.TestCase):
+    # two loads of two codes: load A loses code 1's word and starts code 0 wrong
+    A = load([(3, [3, 3, 3]), (1, [1, 0, 0])], [2.0e-9, 1.5e-9], [0.4e-9], [20e-12, 19e-12])
+    B = load([(0, [0, 0, 0]), (1, [1, 1, 1])], [1.2e-9, 3.0e-9], [0.7e-9, 0.2e-9], [18e-12])
+
+    def test_known_totals(self):
+        totals = latch_figures.gather([self.A, self.B], 2)
+        self.assertEqual(totals["hold_errors"], 1)
+        self.assertEqual(totals["start_errors"], 1)
+        self.assertAlmostEqual(totals["hold_margin"] * 1e9, 1.2)
+        self.assertAlmostEqual(totals["dl_to_close"] * 1e9, 0.2)
+        self.assertAlmostEqual(totals["max_step"] * 1e12, 20)
+
+    def test_same_worst_either_order(self):
+        self.assertEqual(latch_figures.gather([self.A, self.B], 2), latch_figures.gather([self.B, self.A], 2))
+
+    def test_garbled_fails(self):
+        for garbled in (dict(self.A, margins=[]), dict(self.A, leads=[0.4e-9, float("nan")]),
+                        dict(self.A, steps=["x"]), dict(self.A, reads=self.A["reads"][:1]),
+                        dict(self.A, reads=[(3, [3, 3, 3]), (1,)]), {"reads": self.A["reads"]}):
+            with self.assertRaises(MeasureError):
+                latch_figures.gather([garbled, self.B], 2)
+        with self.assertRaises(MeasureError):
+            latch_figures.gather([], 2)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -8,6 +8,7 @@ import unittest
 
 import numpy as np
 
+from itaso import model_params as mp
 from model import converter as cv
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -33,11 +34,6 @@ def with_ratio(slice_number, ratio):
     ratios = list(params.ratios)
     ratios[slice_number - 1] = ratio
     return dataclasses.replace(params, ratios=tuple(ratios))
-
-
-def late_params(available_ns=40.0):
-    return dataclasses.replace(cv.Parameters.ideal(1.0), delay_ref_ns=30.0,
-                               available_ns=(available_ns,) * cv.BITS)
 
 
 class Ideal(unittest.TestCase):
@@ -101,41 +97,21 @@ class Static(unittest.TestCase):
         self.assertAlmostEqual(result.dnl[11], -0.25, delta=0.01)
 
 
-class Late(unittest.TestCase):
-    def test_late_decision_reads_zero(self):
-        # 30 ns at 7.8 mV, 40 ns available: late below 7.8 mV (30/40)^3 = 3.3 mV
-        np.testing.assert_array_equal(cv.convert(late_params(), [0.501, 0.499, 0.51]), [31, 31, 32])
+class Slack(unittest.TestCase):
+    def test_slack_per_slice(self):
+        # 31.4 ns at half an LSB against windows of 35.79 and 30.2 ns: +4.39 and -1.2 ns
+        params = dataclasses.replace(cv.Parameters.ideal(1.0), delay_ref_ns=31.4,
+                                     available_ns=(35.79, 30.2, 40.0, 31.4, 36.0, 37.0))
+        expected = (4.39, -1.2, 8.6, 0.0, 4.6, 5.6)
+        for slack, value in zip(cv.decision_slack_ns(params), expected):
+            self.assertAlmostEqual(slack, value, places=9)
 
-    def test_late_boundary_moves_up(self):
-        # every boundary moves up by 3.3 mV, so code 0 widens by 0.42 LSB and the rest keep their width
-        result = cv.linearity(late_params())
-        self.assertAlmostEqual(result.inl[32] - result.inl[1], 0.0, delta=0.02)
-        shift_lsb = 7.8125e-3 * (30 / 40) ** 3 / (1.0 / 64)
-        vin, _ = cv.ramp(1.0, 256)
-        codes = cv.convert(late_params(), vin)
-        first = vin[np.argmax(codes >= 1)]
-        self.assertAlmostEqual(first * 64, 1 + shift_lsb, delta=0.02)
-
-    def test_delay_law(self):
-        params = late_params()
-        self.assertAlmostEqual(cv.delay_ns(params, params.overdrive_ref_v), 30.0)
-        self.assertAlmostEqual(cv.delay_ns(params, params.overdrive_ref_v / 8), 60.0)
-        self.assertEqual(cv.delay_ns(params, 0.0), math.inf)
-
-    def test_late_drops_sndr(self):
-        # a common lateness moves every boundary alike, an offset the SNDR does not see
-        ideal = cv.sine_test(cv.Parameters.ideal(1.0)).sndr_db
-        self.assertAlmostEqual(cv.sine_test(late_params(40.0)).sndr_db, ideal, delta=0.1)
-        # the MSB alone late below 7.8 mV (30/20)^3 = 26 mV moves its boundary 1.7 LSB
-        only_msb = dataclasses.replace(late_params(1e6), available_ns=(20.0,) + (1e6,) * 5)
-        self.assertLess(cv.sine_test(only_msb).sndr_db, ideal - 1.0)
-
-    def test_late_msb_dnl(self):
-        # the MSB alone late below 7.8 mV (30/35)^3 = 4.92 mV: code 31 wider by 0.315 LSB
-        only_msb = dataclasses.replace(late_params(1e6), available_ns=(35.0,) + (1e6,) * 5)
-        result = cv.linearity(only_msb)
-        self.assertAlmostEqual(result.dnl[31], 0.315, delta=0.02)
-        self.assertAlmostEqual(result.dnl[32], -0.315, delta=0.02)
+    def test_no_late_rule(self):
+        # a delay far beyond every window leaves the decisions alone: the toggles hold lateness
+        late = dataclasses.replace(cv.Parameters.ideal(1.0), delay_ref_ns=100.0, available_ns=(1.0,) * cv.BITS)
+        vin = (np.arange(64 * 10) + 0.5) / (64 * 10)
+        np.testing.assert_array_equal(cv.convert(late, vin), np.floor(vin * 64))
+        self.assertTrue(all(slack < 0 for slack in cv.decision_slack_ns(late)))
 
 
 class Noise(unittest.TestCase):
@@ -182,7 +158,8 @@ class Values(unittest.TestCase):
             "noise in uV": ideal_values(noise_v=300.0),
             "vref zero": ideal_values(vref=0.0),
             "delay zero": ideal_values(delay_ref_ns=0.0),
-            "overdrive negative": ideal_values(overdrive_ref_v=-1e-3),
+            "msb's second offset": ideal_values(off1_high_v=0.0),
+            "high offset beyond vref/8": ideal_values(off4_high_v=0.2),
             "available zero": ideal_values(avail4_ns=0.0),
             "unknown": ideal_values(of1_v=0.0),
         }
@@ -213,6 +190,7 @@ class Cli(unittest.TestCase):
             self.assertTrue(math.isfinite(float(figures[name])), name)
         self.assertAlmostEqual(float(figures["sndr_db"]), 37.7, delta=0.2)
         self.assertEqual(float(figures["param_r1"]), 0.5)
+        self.assertEqual(float(figures["decision_slack1_ns"]), 1e6 - 1.0)
         self.assertIn("note:", result.stdout)
         self.assertIn(".noise", result.stdout)
 
@@ -239,10 +217,6 @@ class Cli(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class Wiring(unittest.TestCase):
     def test_canonical_matches_equation(self):
         np.testing.assert_array_equal(cv.convert(cv.Parameters.ideal(1.0), [0.6]), [38])
@@ -264,38 +238,194 @@ class Wiring(unittest.TestCase):
                 dataclasses.replace(cv.Parameters.ideal(1.0), wiring=wiring)
 
 
-class SteppedOffset(unittest.TestCase):
-    def params(self, off_v, off_high_v):
-        offsets = [0.0] * 6
-        offsets[1] = off_v
-        highs = [0.0] * 6
-        highs[1] = off_high_v
-        return dataclasses.replace(cv.Parameters.ideal(1.0), offsets_v=tuple(offsets), offsets_high_v=tuple(highs))
+def keyed(k, off_v, off_high_v):
+    """Ideal parameters with slice k's two offsets."""
+    params = cv.Parameters.ideal(1.0)
+    offsets, highs = list(params.offsets_v), list(params.offsets_high_v)
+    offsets[k - 1], highs[k - 1] = off_v, off_high_v
+    return dataclasses.replace(params, offsets_v=tuple(offsets), offsets_high_v=tuple(highs))
 
-    def test_offset_follows_the_stepped_groups(self):
-        # slice 2: -10 mV when group 1 steps (D1 = 0), none when it stays (D1 = 1)
-        params = self.params(-10e-3, 0.0)
-        self.assertAlmostEqual(cv.threshold_v(params, 2, [np.array(0.0)]), 0.24, places=9)
-        self.assertAlmostEqual(cv.threshold_v(params, 2, [np.array(1.0)]), 0.75, places=9)
+
+class KeyedOffset(unittest.TestCase):
+    def test_slice_2_on_d1(self):
+        # -10 mV with D1 = 0 (tap VREF/4), none with D1 = 1 (tap 3 VREF/4)
+        params = keyed(2, -10e-3, 0.0)
+        self.assertAlmostEqual(float(cv.threshold_v(params, 2, [np.array(False)])), 0.24, places=9)
+        self.assertAlmostEqual(float(cv.threshold_v(params, 2, [np.array(True)])), 0.75, places=9)
         np.testing.assert_array_equal(cv.convert(params, [0.2405, 0.7495]), [16, 47])
 
-    def test_swapped_ends(self):
-        params = self.params(0.0, -10e-3)
+    def test_swapped_signs(self):
+        params = keyed(2, 0.0, -10e-3)
         np.testing.assert_array_equal(cv.convert(params, [0.2405, 0.7495]), [15, 48])
+        params = keyed(2, 6e-3, 0.0)
+        np.testing.assert_array_equal(cv.convert(params, [0.2565, 0.2555]), [16, 15])
 
-    def test_share_of_stepped_groups(self):
-        # slice 4 with D1 = 1, D2 = D3 = 0: 3/8 of the 7/8 on decisions steps
-        offsets = [0.0] * 6
-        offsets[3] = -7e-3
-        params = dataclasses.replace(cv.Parameters.ideal(1.0), offsets_v=tuple(offsets),
-                                     offsets_high_v=(0.0,) * 6)
-        decisions = [np.array(1.0), np.array(0.0), np.array(0.0)]
-        self.assertAlmostEqual(cv.threshold_v(params, 4, decisions), 0.5625 - 3e-3, places=9)
+    def test_only_the_bit_just_above(self):
+        # slice 3: off3 when D2 = 0, off3_high when D2 = 1, whatever D1 is
+        for off, high in ((-10e-3, 5e-3), (5e-3, -10e-3)):
+            with self.subTest(off=off, high=high):
+                params = keyed(3, off, high)
+                for d1, d2, ideal in ((1, 0, 0.625), (0, 1, 0.375), (0, 0, 0.125), (1, 1, 0.875)):
+                    expected = ideal + (high if d2 else off)
+                    found = cv.threshold_v(params, 3, [np.array(bool(d1)), np.array(bool(d2))])
+                    self.assertAlmostEqual(float(found), expected, places=9)
+
+    def test_key_follows_slice_not_group(self):
+        # slice 3 with its groups 1 and 2 on D2 and D1: the key is still D2
+        wiring = cv.canonical_wiring()
+        wiring[3] = ("D2", "D1", "VDD", "VSS", "VSS", "VSS")
+        params = dataclasses.replace(keyed(3, -10e-3, 5e-3), wiring=wiring)
+        self.assertAlmostEqual(float(cv.threshold_v(params, 3, [np.array(True), np.array(False)])),
+                               0.375 - 10e-3, places=9)
+        self.assertAlmostEqual(float(cv.threshold_v(params, 3, [np.array(False), np.array(True)])),
+                               0.625 + 5e-3, places=9)
+
+    def test_msb_has_one_offset(self):
+        params = cv.Parameters.ideal(1.0)
+        with self.assertRaises(cv.ModelError):
+            dataclasses.replace(params, offsets_v=(1e-3,) + (0.0,) * 5, offsets_high_v=(2e-3,) + (0.0,) * 5)
 
     def test_high_offset_read_from_values(self):
         params = cv.Parameters.from_values(ideal_values(off2_high_v=-2e-3))
         self.assertEqual(params.offsets_high_v[1], -2e-3)
+        self.assertEqual(params.values()["off2_high_v"], -2e-3)
         values = ideal_values()
         del values["off3_high_v"]
         with self.assertRaises(cv.ModelError):
             cv.Parameters.from_values(values)
+
+
+class StrobeReadToggles(unittest.TestCase):
+    """Parameters built from toggle points read at the strobe give back those toggle points."""
+
+    # toggles (V) of both signs, unequal by slice and condition; the MSB has one
+    OFF = [4.1e-3, -10.0e-3, -8.6e-3, 5.2e-3, -3.2e-3, 1.5e-3]
+    HIGH = [4.1e-3, 2.7e-3, -1.1e-3, -6.3e-3, 0.9e-3, -0.4e-3]
+
+    @staticmethod
+    def bits(params, vin):
+        code = int(cv.convert(params, [vin])[0])
+        return [code >> (cv.BITS - k) & 1 for k in cv.SLICES]
+
+    def turning_point(self, params, k, near):
+        """Input at which slice k's decision turns from 0 to 1, bisected within LSB/4 of near."""
+        low, high = near - LSB / 4, near + LSB / 4
+        self.assertEqual((self.bits(params, low)[k - 1], self.bits(params, high)[k - 1]), (0, 1))
+        for _ in range(80):
+            middle = 0.5 * (low + high)
+            if self.bits(params, middle)[k - 1]:
+                high = middle
+            else:
+                low = middle
+        return 0.5 * (low + high), self.bits(params, low)[:k - 1]
+
+    def check(self, off, high):
+        params = cv.Parameters.from_values(ideal_values(**mp.offset_values(off, high)))
+        for k in cv.SLICES:
+            toggles = [off[k - 1], high[k - 1]]
+            for (higher, tap), toggle in zip(mp.toggle_conditions(k, 1.0), toggles):
+                with self.subTest(k=k, higher=higher):
+                    found, bits = self.turning_point(params, k, tap + toggle)
+                    self.assertEqual(bits, higher)
+                    self.assertAlmostEqual(found, tap + toggle, delta=1e-9)
+
+    def test_reproduces_toggles(self):
+        self.check(self.OFF, self.HIGH)
+
+    def test_reproduces_toggles_swapped(self):
+        self.check([-x for x in self.HIGH], [-x for x in self.OFF])
+
+    def test_conditions_and_taps(self):
+        self.assertEqual(mp.toggle_conditions(1, 1.0), [([], 0.5)])
+        self.assertEqual(mp.toggle_conditions(2, 1.0), [([0], 0.25), ([1], 0.75)])
+        self.assertEqual(mp.toggle_conditions(3, 1.0), [([1, 0], 0.625), ([1, 1], 0.875)])
+        (bits, tap), (_, tap_high) = mp.toggle_conditions(6, 1.2)
+        self.assertEqual(bits, [1, 1, 1, 1, 0])
+        self.assertAlmostEqual(tap, 1.2 * 61 / 64, places=12)
+        self.assertAlmostEqual(tap_high, 1.2 * 63 / 64, places=12)
+        for k in (0, 7):
+            with self.assertRaises(mp.ParameterError):
+                mp.toggle_conditions(k, 1.0)
+
+    def test_bad_toggles_fail(self):
+        with self.assertRaises(mp.ParameterError):
+            mp.offset_values(self.OFF[:5], self.HIGH)
+        with self.assertRaises(mp.ParameterError):
+            mp.offset_values(self.OFF, [5e-3] + self.HIGH[1:])
+        values = ideal_values(**mp.offset_values(self.OFF, self.HIGH))
+        del values["off4_v"]
+        with self.assertRaises(cv.ModelError):
+            cv.Parameters.from_values(values)
+        for bad in (math.nan, "0.001", None):
+            with self.subTest(bad=bad), self.assertRaises(cv.ModelError):
+                cv.Parameters.from_values(ideal_values(**dict(mp.offset_values(self.OFF, self.HIGH), off5_high_v=bad)))
+
+
+class NominalRatiosCountedOnce(unittest.TestCase):
+    """Toggles read on a nominal network with ratio errors, that network's ratios in the model:
+    the model's thresholds at the toggles' conditions are the toggle points as measured."""
+
+    OFF, HIGH = StrobeReadToggles.OFF, StrobeReadToggles.HIGH
+    bits = staticmethod(StrobeReadToggles.bits)
+    turning_point = StrobeReadToggles.turning_point
+
+    # each group's error (V at VREF = 1), of both signs, as large as the drawn network's r1
+    ERRORS = [-1.83e-3, 0.6e-3, -0.4e-3, 0.45e-3, 0.55e-3, -0.25e-3]
+
+    def nominal(self):
+        return [2.0 ** -j + e for j, e in enumerate(self.ERRORS, 1)]
+
+    def params(self, off, high, r_used, searched=True):
+        offsets = mp.counted_once(list(zip(off, high)), 1.0, self.nominal(), r_used, searched)
+        values = ideal_values(**mp.offset_values(*offsets[:2]))
+        values.update({f"r{k}": r for k, r in zip(cv.SLICES, r_used)})
+        return cv.Parameters.from_values(values)
+
+    def thresholds(self, params, k):
+        return [float(cv.threshold_v(params, k, [np.array(bool(bit)) for bit in bits]))
+                for bits, _ in mp.toggle_conditions(k, 1.0)]
+
+    def test_thresholds_are_the_toggles(self):
+        params = self.params(self.OFF, self.HIGH, self.nominal())
+        for k in cv.SLICES:
+            toggles = [self.OFF[k - 1], self.HIGH[k - 1]]
+            for found, (_, tap), toggle in zip(self.thresholds(params, k), mp.toggle_conditions(k, 1.0), toggles):
+                with self.subTest(k=k, tap=tap):
+                    self.assertAlmostEqual(found, tap + toggle, delta=1e-12)
+
+    def test_turning_points_are_the_toggles(self):
+        # the bisected turning points of the whole model too, for both sets of toggles
+        for off, high in ((self.OFF, self.HIGH), ([-x for x in self.HIGH], [-x for x in self.OFF])):
+            self.check(off, high)
+
+    def check(self, off, high):
+        params = self.params(off, high, self.nominal())
+        for k in cv.SLICES:
+            for (higher, tap), toggle in zip(mp.toggle_conditions(k, 1.0), [off[k - 1], high[k - 1]]):
+                with self.subTest(k=k, higher=higher):
+                    found, bits = self.turning_point(params, k, tap + toggle)
+                    self.assertEqual(bits, higher)
+                    self.assertAlmostEqual(found, tap + toggle, delta=1e-9)
+
+    def test_seed_network_counted_once(self):
+        # a seed's network: r1 0.8 mV further low, r3 0.3 mV further high than the nominal one
+        shift = [-0.8e-3, 0.0, 0.3e-3, 0.0, 0.0, 0.0]
+        r_used = [r + d for r, d in zip(self.nominal(), shift)]
+        for searched in (True, False):
+            params = self.params(self.OFF, self.HIGH, r_used, searched)
+            for k in cv.SLICES:
+                toggles = [self.OFF[k - 1], self.HIGH[k - 1]]
+                for found, (bits, tap), toggle in zip(self.thresholds(params, k), mp.toggle_conditions(k, 1.0),
+                                                      toggles):
+                    # the groups above at 1 move by the seed's change; the own group only when
+                    # the trim codes are given, a searched trim takes it out
+                    moved = sum(d for bit, d in zip(bits, shift) if bit) + (0.0 if searched else shift[k - 1])
+                    with self.subTest(searched=searched, k=k, tap=tap):
+                        self.assertAlmostEqual(found, tap + toggle + moved, delta=1e-12)
+        # the MSB with a searched trim: its toggle as measured, none of either network's r1 error
+        params = self.params(self.OFF, self.HIGH, r_used)
+        self.assertAlmostEqual(self.thresholds(params, 1)[0], 0.5 + self.OFF[0], delta=1e-12)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,5 +1,9 @@
+import os
+import subprocess
+import tempfile
 import unittest
 
+from itaso import session
 from itaso.session import signoff_environment
 
 GOOD = {"SIGNOFF_DIR": "/run", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
@@ -25,6 +29,35 @@ class EnvironmentTest(unittest.TestCase):
     def test_garbled_fails(self):
         with self.assertRaises(SystemExit):
             signoff_environment("drift", dict(GOOD, SIGNOFF_VDD="1.7V"))
+
+
+class MemoryTest(unittest.TestCase):
+    def meminfo(self, text):
+        handle = tempfile.NamedTemporaryFile("w", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_available(self):
+        path = self.meminfo("MemTotal:       24000000 kB\nMemFree:         1000 kB\nMemAvailable:    5123456 kB\n")
+        self.assertEqual(session.available_kb(path), 5123456)
+
+    def test_missing_or_garbled_fails(self):
+        for text in ("MemTotal: 24000000 kB\n", "MemAvailable: lots\n", "MemAvailable: 5 MB\n"):
+            with self.assertRaises(session.SessionError):
+                session.available_kb(self.meminfo(text))
+
+    def test_resident_of_a_live_and_an_ended_process(self):
+        self.assertGreater(session.resident_kb(os.getpid()), 1000)
+        process = subprocess.Popen(["true"])
+        process.wait()
+        self.assertEqual(session.resident_kb(process.pid), 0)
+
+    def test_start_returns_once_the_process_has_ended(self):
+        # a process that never reaches the resident size still releases the start once it ends
+        process = session.start_large(["true"], free_kb=0, ready_kb=10 ** 9)
+        self.assertEqual(process.wait(), 0)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
-# Writes the datasheet's table of specification rows and its supply table (between their markers in doc/datasheet.md)
-# from a signoff run of signoff/itaso.toml (run: python3 doc/plots/datasheet_table.py RUN RUN_NAME).
+# Writes the datasheet's table of specification rows and its supply table (between their markers in doc/datasheet.md),
+# and the README's short table of the specification's rows, from a signoff run of signoff/itaso.toml
+# (run: python3 doc/plots/datasheet_table.py RUN RUN_NAME).
 import csv
 import math
 import os
@@ -8,6 +9,10 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DATASHEET = os.path.join(ROOT, "doc/datasheet.md")
+README = os.path.join(ROOT, "README.md")
+PENDING = os.path.join(ROOT, "signoff/pending")
+RESULTS_BEGIN = "<!-- results: written by doc/plots/datasheet_table.py -->"
+RESULTS_END = "<!-- end of results -->"
 CONFIGS = [os.path.join(ROOT, "signoff/itaso.limits.toml"), os.path.join(ROOT, "signoff/itaso.toml")]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 BEGIN = "<!-- table: written by doc/plots/datasheet_table.py -->"
@@ -116,6 +121,56 @@ def table(run, run_name):
     return "\n".join(lines)
 
 
+# what each bench's figures come from, in the three words the README's table uses
+KIND = {"adc": "extracted slice", "lookahead": "extracted slice", "offset": "extracted slice",
+        "topplate": "extracted slice", "drift": "extracted slice", "cap_ratio": "extracted slice",
+        "azloop": "extracted slice", "switches": "schematic", "ladder": "schematic", "timing": "schematic",
+        "latch_hold": "schematic", "model": "model", "logic": "logic bench", "flow": "logic flow"}
+
+
+def pending_rows():
+    """Names of the rows that signoff/pending lists (keys NAME:spec:ROW)."""
+    listed = set()
+    with open(PENDING) as handle:
+        for line in handle:
+            key = line.split("#")[0].split()
+            if key and key[0].count(":") == 2 and key[0].split(":")[1] == "spec":
+                listed.add(key[0].split(":")[2])
+    return listed
+
+
+def readme_table(run, run_name):
+    """The specification's own rows: limit, worst figure over the corners and where, met or
+    listed, and what the figure comes from."""
+    with open(CONFIGS[0], "rb") as handle:
+        specification = tomllib.load(handle).get("spec", [])
+    measured = values(run)
+    listed = pending_rows()
+    lines = ["| row | limit | worst over the corners | state | from |", "|---|---|---|---|---|"]
+    for row in specification:
+        by_corner = measured.get(row["name"], {})
+        worst = None
+        for corner in CORNERS:
+            for value in by_corner.get(corner, []):
+                if worst is None or margin(value, row) < margin(worst[0], row):
+                    worst = (value, corner)
+        if worst is None:
+            figure, state = "not measured", "listed" if row["name"] in listed else "not measured"
+        else:
+            unit = (" " + row["unit"]) if row.get("unit") else ""
+            corner = "" if row.get("corners") == ["tt"] else " (%s)" % worst[1]
+            figure = "%.4g%s%s" % (worst[0], unit, corner)
+            met = margin(worst[0], row) >= 0
+            state = "met" if met else ("missed (stretch goal)" if row.get("stretch") else
+                                       "listed" if row["name"] in listed else "missed")
+        bench = row["figure"].split(".")[0]
+        kind = "model against extracted slice" if row["name"] == "agree" else KIND.get(bench, bench)
+        lines.append("| %s | %s | %s | %s | %s |" % (row["name"], limit_text(row) + ((" " + row["unit"]) if row.get("unit") else ""),
+                                                    figure, state, kind))
+    lines += ["", "From %s; the datasheet (`doc/datasheet.md`) has every row at every corner." % run_name]
+    return "\n".join(lines)
+
+
 def adc_figures(run, corner):
     path = os.path.join(run, "spec", "adc", corner, "command.log")
     found = {}
@@ -160,7 +215,7 @@ def power_table(run, run_name):
 
 def replace_between(text, begin, end, body):
     if text.count(begin) != 1 or text.count(end) != 1:
-        sys.exit("doc/datasheet.md needs one pair of markers %s" % begin)
+        sys.exit("one pair of markers %s is needed" % begin)
     head, rest = text.split(begin)
     _, tail = rest.split(end)
     return head + begin + "\n" + body + "\n" + end + tail
@@ -175,6 +230,10 @@ def main():
     text = replace_between(text, BEGIN, END, table(sys.argv[1], sys.argv[2]))
     with open(DATASHEET, "w") as handle:
         handle.write(text)
+    with open(README) as handle:
+        text = handle.read()
+    with open(README, "w") as handle:
+        handle.write(replace_between(text, RESULTS_BEGIN, RESULTS_END, readme_table(sys.argv[1], sys.argv[2])))
 
 
 if __name__ == "__main__":

@@ -32,6 +32,18 @@ VIN ────┐ sampler (TG)            VREF ─┬─ ladder (res_high_po, 
    bias ──► VBN VBP                cal_ctrl (SystemVerilog) ──► CAL TAP[5:0] TRIMk[3:0] CAL_DONE
 ```
 
+## Results
+
+Each row of the specification with its limit, its worst figure over the three corners (tt,
+ss_cold, ff_hot), whether it is met or listed in `signoff/pending`, and what the figure comes
+from. Every row at every corner, the project's own rows, margins and curves are in the
+datasheet, `doc/datasheet.md`; `make datasheet` writes both tables from a finished `signoff run`.
+
+<!-- results: written by doc/plots/datasheet_table.py -->
+<!-- end of results -->
+
+## Blocks
+
 | block | file |
 |---|---|
 | sampler | `cells/sampler.spice` |
@@ -49,19 +61,15 @@ VIN ────┐ sampler (TG)            VREF ─┬─ ladder (res_high_po, 
 | the logic's stock OpenROAD flow | `flow/` (config, SDC, per-corner timing), run by `benches/flow.py` |
 | datasheet | `doc/datasheet.md`, its table and plots from a run by `make datasheet` |
 
-## Results
-
-Every row of the specification and the project's own rows, at each corner, with its margin, its
-source (model, schematic or extracted slice) and the run that made it, are in the datasheet,
-`doc/datasheet.md`, which `make datasheet` writes from a finished `signoff run`. The slice's own
-configuration, `signoff/slice.toml`, holds its DRC (KLayout and Magic), LVS and delay row.
+## Benches
 
 What each bench simulates (the slice is the one drawn by `layout/slice.py`, extracted with
 capacitance only, wherever a bench holds it):
 
 | bench | netlist |
 |---|---|
-| adc, lookahead | whole circuit: extracted slice, other blocks on their schematics, logic in Icarus |
+| adc | whole circuit: extracted slice, other blocks on their schematics; calibration and the first six levels with the logic in Icarus, the other ten levels in two transients side by side, each after a conversion of the level before it, with the logic's outputs held as the calibration left them |
+| lookahead | whole circuit: extracted slice, other blocks on their schematics, calibration off and every trim at mid code |
 | offset, topplate, drift, cap_ratio | extracted slice; the timing block's edges replayed (pending: slice_bench_drive) |
 | model | block runs on the extracted slice (ratios, offsets, delay, sampled noise); comparator noise from `.noise` on the schematic comparator |
 | azloop | a schematic copy of the comparator stage at the extracted slice's operating point |
@@ -69,6 +77,9 @@ capacitance only, wherever a bench holds it):
 | switches, ladder, timing, latch_hold | schematic |
 | logic | Icarus, `rtl/cal_ctrl.sv` |
 | flow | the stock OpenROAD flow on sky130_fd_sc_hd |
+
+The slice's own configuration, `signoff/slice.toml`, holds its DRC (KLayout and Magic), LVS and
+delay row.
 
 ## Set up and run
 
@@ -83,14 +94,15 @@ make test
 ```
 
 `make test` runs the project's unit tests, draws the slice (`make layout`, gdstk), then runs
-`signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. On 8 cores the
-whole-circuit transient on the extracted slice takes 62 to 65 minutes a corner, the model's block
-runs about 10 minutes a corner, and the whole CI run took 98 minutes (2026-12-24, commit 9f05f4a:
-72 minutes of spec checks, 20 of planted faults), against the 30 minutes aimed at. `.ci/run` installs what is
-missing and runs the same two commands. `make crossings` runs each block's shortest bench at the
-crossings of the ranges, outside CI.
+`signoff run` on the two configurations in `signoff/` side by side, then prints `signoff/pending`.
+`.ci/run` installs what is missing and runs the same two commands. The CI run of 2026-12-24 (commit 9f05f4a) took 98
+minutes on 8 cores against the 30 minutes aimed at; the adc bench has since been split (54
+minutes at tt against 67 for one transient, signoff sim of 2026-12-25 with four adc runs on the
+machine).
+`make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI.
 
-While working, one bench at one corner: `signoff sim signoff/itaso.toml adc --corner tt`.
+While working, one bench at one corner: `signoff sim signoff/itaso.toml adc --corner tt`
+(`ITASO_ADC_SINGLE=1` in the environment runs every level in the calibration transient).
 
 ## Open items
 

@@ -54,9 +54,21 @@ switches off, the codes hold and CAL_DONE rises.
 | sample rate | 200 kS/s, 50 % duty | as simulated |
 | latency, CLK falling to DONE rising | see the table (row latency) | at most 400 ns |
 | DOUT valid | from DONE rising to past the next CLK rising edge | the word changes only at the next conversion's output strobe |
-| DOUT hold after CLK rising | at least 2.0 ns at the flip-flops | latch_hold bench, schematic latches; the whole-circuit bench still lost a word at that edge at ss_cold and ff_hot (row dout_hold, open) |
+| DOUT hold after CLK rising | at least 2.0 ns at the flip-flops | latch_hold bench, schematic latches; see below for simulating the macro at that edge |
 | RST_N | asynchronous, low for at least one CLK cycle | the logic's reset synchroniser releases it on CLK |
 | calibration | 27 CLK cycles from RST_N rising to CAL_DONE | logic bench (trim steps 1.5, 1.8 and 2.5 mV) and adc bench |
+
+A transistor-level simulation of the macro must reach each CLK edge in short steps. While CLK
+is low and the converter is idle, ngspice's steps grow to the transient's step limit (200 ns in
+the project's benches), and the first step after the CLK source's breakpoint can then be long
+enough (0.35 ns in one ff_hot record) for the six output flip-flops to settle in their other
+state with nothing driving them: the error estimate, which spans the long idle step before it,
+does not reject it, and the word reads 0 from then on. The flip-flops themselves hold (latch_hold
+bench, 20 ps steps). The adc bench places breakpoints 4, 2, 1, 0.5 and 0.25 ns ahead of every CLK
+edge and checks on its records that the last 0.5 ns into each edge is taken in steps of at most
+0.25 ns and the first 1 ns after it in steps of at most 0.6 ns; a step limit of about 0.25 ns
+around the edges does the same. Read DOUT both before and after each CLK rising edge to see
+that the record holds the word.
 
 The logic's timing was closed in the stock OpenROAD flow with CLK at its fastest allowed period
 (1.7 us, high 1.2 us), DOUT arriving 100 ns before CLK rises and held 2 ns after it, and a 5 %

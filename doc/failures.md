@@ -70,6 +70,22 @@ bench's 0.1 mV) and the KLU solver, and the record was cut to one clock before r
 calibration clocks. A 12 us piece of the record ran in 119 s against 195 s with a 20 ns limit
 and the default solver, and the offset and ladder benches keep reltol = 1e-4.
 
+On the extracted slice the record still took 62 to 65 minutes a corner, 44,883 accepted points
+at tt, and the calibration's 27 clocks cost as much as the levels' 16. Every clock period is a
+whole conversion whatever the calibration is doing: the six comparators and the timing block
+power up and autozero at CLK rising (about 200 points in its first 8 ns), and some 30 edges of
+the conversion take 15 to 35 points each (about 800). What makes each of those edges cost so
+many points is the logic's XSPICE devices: with any of them in the circuit, ngspice lowers the
+transient's truncation-error factor trtol from 7 to 1 for the whole circuit. The first 4 us of
+the deck took 1,156 accepted and 529 rejected points (79 s) with trtol at 1 and 309 and 109
+points (42 s) with ngspice's own 7 (`set xtrtol=7`, scratch runs of 2026-12-25 at tt). trtol = 1
+is the accuracy every adc record has had, so it stays, and the level transients, which hold no
+XSPICE device, set it themselves. The bench now runs the calibration and the first six levels in
+one transient and the other ten in two transients side by side, started when CAL_DONE rises,
+each after a conversion of the level before its first; the reset is released before the first
+CLK edge and the first level follows CAL_DONE at once (the old record spent three clocks on a
+conversion before reset and two spare ones).
+
 ## Lower slices turned too late after a higher bit changed
 
 The plan lets every slice resolve from CNV against the higher bits as they stand, and re-resolve
@@ -198,11 +214,36 @@ res_high_po on a 4/4 um lvt gate, `latches_fdly` in `cells/latches.spice`), so e
 latch_hold and latch_hold_margin). The adc bench now also reads DOUT 2 ns before and 20 ns after
 each CLK rising edge (at + 2 ns STB has not yet fallen at any corner).
 
-Still open: on the extracted slice the adc bench lost the word 63 at ff_hot and two words at
-ss_cold in the CI run of 2026-12-24, all six outputs falling together within one time step while
-CLK and STB had not moved, as in the earlier record (row dout_hold, pending). A scratch run at
-reltol 3e-3 lost three such words at tt. The latch_hold bench, whose 20 ps steps cover the edge,
-never loses one, so the adc deck's steps around the edge are suspected; it is not shown.
+On the extracted slice the adc bench then lost the word 63 at ff_hot and two words at ss_cold in
+the CI run of 2026-12-24, all six outputs falling together within one time step while CLK and
+STB had not moved, as in the earlier record, and a scratch run at reltol 3e-3 lost three such
+words at tt. The next entry shows that those losses were the simulator's.
+
+## The word lost at the clock edge was the simulator's
+
+The adc deck of commit 9ff19c7 at ff_hot, run to 161.3 us with the output flip-flops' nodes
+saved, lost the word 63 at the CLK rising edge after its conversion, as in CI: it read 63 2 ns
+before the edge and 0 from then on. Idle while CLK was low, the simulator reached the CLK
+source's breakpoint in a step of 157 ns and took a first step of 0.354 ns after it. In that one
+step all six masters' storage nodes went from 1.9 to 0.1 V and the slaves and DOUT followed,
+while the masters' inputs (DL at 1.9 V), their clocks (CM at 1.86 V, STB and CNV at 1.9 V) and the
+buffered CLK (still at 0 V) held. Nothing drove the cells: Newton's iteration settled on their
+other stable state, which a step that long allows, and the truncation-error estimate, which
+spans the 157 ns step before, passed it. The same deck with the logic's outputs replayed as PWL
+sources through the same kit buffers in place of the co-simulation (trtol = 1 as before, no
+XSPICE device left) took the same steps into that edge (34,017 points against 34,015) and lost
+the same word, so the co-simulation plays no part (scratch runs of 2026-12-25, 50 and 53
+minutes). The flip-flops are not at fault: they hold every word with 2.0 to 2.9 ns of margin
+at 20 ps steps (latch_hold).
+
+Fix: the adc decks place breakpoints 4, 2, 1, 0.5 and 0.25 ns ahead of every CLK source edge, so
+that the simulator comes into each edge in short steps and the error estimate after it spans
+them, and the bench checks on each record that the last 0.5 ns into every edge is taken in steps
+of at most 0.25 ns and the first 1 ns after it in steps of at most 0.6 ns (about 45 more points
+a clock period, 4 %). The replayed deck with these breakpoints and nothing else changed came into
+the same edge in steps of 20 to 400 ps and held the word 63 there, 2 ns before the edge and 2
+and 20 ns after it (scratch run of 2026-12-25, 46 minutes). The datasheet says what a simulation
+of the macro needs at that edge.
 
 ## Trim half step five times too large in the drawn slice
 
@@ -264,3 +305,62 @@ the groups that step, and gives SNDR 37.1 / 36.4 / 37.2 dB and a worst DNL of 0.
 LSB. Calibrating in operating conditions would move the error to the other end of the range; the
 steps' effect on the held comparator has to be removed at its source (not done yet: rows
 codes_exact and, as a stretch goal, dnl_stretch).
+
+## The model counted lateness and the ratio error twice
+
+The model's offsets are each slice's toggle points read at its own strobe in the converter's
+sequence, so a late decision is already in them; the model also applied a late rule (a decision
+later than the slice's window reads 0), which moved every threshold a further 5.3 mV at tt
+(delay_ref 31.3 ns at half an LSB, windows 35.8 ns). With slice 2's -10 mV the model converted the
+code-15 centre (242.2 mV) to 15 where the transistors give 16. It also interpolated the step
+error of the previous entry on the share of the higher groups that step, while the error follows
+the last group to step before the slice's release, that of the bit just above (DR-21). Cause: the
+late rule came before the strobe-read toggles and was kept beside them (DR-23).
+
+Fix: the model takes the strobe-read toggles with no late rule, and keys each lower slice's
+offset on D_(k-1): off_k is read with D_(k-1) = 0 and the other higher bits 1, off_k_high with
+every higher bit 1; the MSB has one. delay_ref and each slice's window now give only a printed
+decision slack, avail_k - delay_ref: 4.42 to 5.64 ns at tt. Model bench at tt on the extracted
+slice (signoff sim of 2026-12-25 at 09:00 UTC): SNDR 36.46 dB, DNL 0.73 LSB, INL 0.66 LSB against
+37.12 / 0.64 / 0.51 with the old model (08:50 UTC, same netlist), worst DNL at code 15 in both.
+Slice 2 toggles 10.0 mV below VREF/4 with D1 = 0 and 1.7 mV below 3 VREF/4 with D1 = 1; slices 3
+to 6 toggle 10.4 / 6.4 / 3.7 / 2.9 mV low with the bit above 0 and the others 1 (8.6 / 4.5 / 2.5 /
+1.9 mV with every higher bit 0). Recomputed from the two runs' parameters, dropping the late rule
+alone gives DNL 0.67 LSB and the same SNDR; keying on D_(k-1) in place of the interpolation gives
+DNL 0.73 LSB and SNDR 36.85 dB; the new offsets of slices 3 to 6 then give INL 0.66 LSB and SNDR
+36.46 dB. ss_cold and ff_hot were not rerun.
+
+The model also counted the network's ratio error twice. The toggles are read on the nominal
+network (no mismatch), so each already held that network's threshold error at its own condition
+(0 to -1.86 mV at tt), and the model added VREF sum_j G_j r_j with the worst seed's ratios on
+top; the MSB took the seed's whole r1 error (-2.59 mV), which its own trim search takes out.
+Fix: one unseeded group-ratio run goes into the same worker pool as the seeds' runs, and each
+offset is its toggle less the nominal network's threshold error at that toggle's own condition
+(VREF sum_j G_j r_nom_j less the ideal tap, with D_(k-1) = 0 and the other higher bits 1, or
+every higher bit 1) and less VREF (r_k - r_nom_k), the change of the slice's own group error
+from the nominal network to the seed's (itaso/model_params.ratio_corrections). The last term is
+the MSB's case: its trim search runs on its own network with CAL high, the sampler on the
+ladder's VREF/2 and its own group at VREF, which is the condition of its one decision, so the
+code it finds puts its toggle at the tap whatever r1 is; on the seed's network it takes out the
+seed's r1 error as on the nominal one it took out the nominal one. Its threshold therefore
+carries none of the network's r1 error, neither the seed's nor the seed's less the nominal; the
+model keeps the nominal search's rounding to the trim step, as the seed's r1 is only 0.77 mV
+further low, under half of the 1.78 mV step (offset bench, DR-8), with codes 5 to 7 of 0 to 15.
+A lower slice's search runs with the higher groups at VSS (DF is held at VSS while calibrating)
+and its own group at VREF, so the same holds for its own group and not for the groups above it.
+With given trim codes (the adc bench's agreement) the term is left out, and with the nominal
+ratios in use the model's thresholds at the toggles' conditions are the toggles as measured.
+Model bench at tt (signoff sim of 2026-12-25 at 09:18 UTC; the model on block runs of the
+extracted slice; worst seed 7 of 20, as before): SNDR 36.59 dB, DNL 0.73 LSB, INL 0.63 LSB,
+against 36.46 / 0.73 / 0.66 with the ratio error counted twice (09:00 UTC), worst DNL at code
+15 and worst INL at code 40 in both. The toggles are unchanged; the offsets, now the trimmed
+comparator's own, are the MSB's +2.62 mV (its toggle 0.03 mV less the seed's r1 error), slice
+2's -10.12 / +0.05 mV with D1 = 0 / 1 (toggles -10.03 / -1.69 mV), and slices 3 to 6's -9.51 /
+-5.16 / -2.77 / -2.37 mV with the bit above 0 (toggles -10.41 / -6.41 / -3.66 / -2.91 mV) and
+-1.76 / +0.05 / +0.39 / -0.76 mV with every higher bit 1 (toggles -2.69 / -0.63 / -0.06 /
+-0.88 mV). Recomputed from this run's parameters: without the last term, so that the MSB
+carries the seed's r1 error less the nominal, SNDR 36.63 dB, DNL 0.74 LSB, INL 0.61 LSB; with
+the nominal ratios in use, 36.72 dB, 0.70 and 0.58 LSB. Not done: the worst seed is still the
+one whose untrimmed network has the worst code boundary, mostly its r1 error, which the MSB's
+trim takes out; and one seed's network stands for all six slices' own networks. ss_cold and
+ff_hot were not rerun.
