@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test unit rtl tables layout signoff pending clean crossings datasheet
+.PHONY: all test unit rtl tables layout signoff pending clean crossings datasheet convergence
 
 all: rtl
 
@@ -62,6 +62,16 @@ crossings:
 	    if [ -f $$log ]; then echo "== bench log $$log" >> $$out; cat $$log >> $$out; fi; \
 	  done'
 	@$(PYTHON) benches/crossings_summary.py build/crossings benches/crossings.toml
+
+# The adc bench's convergence pair at tt, outside CI: its own reltol and one three times tighter,
+# side by side, then the comparison (itaso/convergence.py) in build/convergence/result.txt.
+convergence: rtl layout
+	@rm -rf build/convergence && mkdir -p build/convergence
+	@signoff sim signoff/itaso.toml adc --corner tt --out build/convergence/loose > build/convergence/loose.txt 2>&1 & \
+	ITASO_ADC_RELTOL=3e-4 signoff sim signoff/itaso.toml adc --corner tt --out build/convergence/tight \
+	  > build/convergence/tight.txt 2>&1; wait
+	$(PYTHON) benches/convergence.py build/convergence/loose/spec/adc/tt/command.log \
+	  build/convergence/tight/spec/adc/tt/command.log | tee build/convergence/result.txt
 
 # the datasheet's table and curves from a finished run of signoff/itaso.toml, named in them
 RUN ?= build/signoff/itaso

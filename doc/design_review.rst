@@ -6,6 +6,7 @@ the requirements and the plan. The first round found DR-1 to DR-10, the second D
 re-resolution in the slices (DR-11) changed the architecture, and its own review found DR-14 to DR-16. A review of the
 first whole circuit, by reading its netlists and benches with three short slice transients, found DR-17 to DR-20.
 A review of the drawn slice, the model and the logic found DR-21 to DR-25; the table holds DR-23, whose fix is made.
+A review of the whole-converter bench split into three transients found DR-26 to DR-29, all held in the table.
 Each fix is in the design. The second table below gives the state of each finding now, with the run that shows it.
 
 .. list-table::
@@ -123,6 +124,26 @@ Each fix is in the design. The second table below gives the state of each findin
      - The model takes the strobe-read toggles without a late rule; delay_ref and each slice's window give a printed decision slack, avail_k - delay_ref. Below the MSB each slice has two offsets keyed on D_(k-1), whatever group it drives: off_k read with D_(k-1) = 0 and the other higher bits 1, off_k_high with every higher bit 1. One unseeded group-ratio run goes with the seeds' runs; each offset is its toggle less the nominal network's threshold error at the toggle's own condition (VREF sum_j G_j r_nom_j less the ideal tap) and less VREF (r_k - r_nom_k), the change of the slice's own group error that its trim search, run with its own group at VREF and the higher groups at VSS, takes out on the seed's network. The MSB's threshold then carries none of its network's r1 error.
      - tests/test_model.py: StrobeReadToggles (parameters built from toggles read at the strobe give back each toggle point for both values of D_(k-1)), KeyedOffset, Slack, NominalRatiosCountedOnce (with the nominal ratios in use the thresholds at the toggles' conditions are the toggles as measured); tests/test_model_params.py: RatioCountedOnce; model bench at tt (rows sndr, dnl_stretch), which prints decision_slack1_ns to decision_slack6_ns and each toggle with its ratio correction.
 
+   * - DR-26
+     - The adc bench ran the calibration and six levels in one transient and the other ten in two transients of their own, with the logic's outputs held as DC, so ten levels were converted with no calibration logic in their transient (the specification's first row says "after calibration in the same transient"), and a slip that raised CAL or a TAP some ten clocks after CAL_DONE would have passed. It saved little: 53 to 55 minutes a corner against 43 to 46 for one transient.
+     - High
+     - One transient a corner from reset through the calibration and all 16 levels, the logic co-simulated throughout; the record keeps CAL, TAP[5:0], the trims and CAL_DONE to its end, and the bench fails if any of them leaves its logic level after CAL_DONE. The logic bench watches 24 clocks after cal_done.
+     - adc at every corner (figure logic_moves_after_cal_done); tests/test_adc_figures.py LogicMovesTest; logic bench.
+   * - DR-27
+     - The whole-converter record leaves its step to the error control at reltol = 1e-3 and trtol = 1, with no convergence run behind it; at trtol = 7 it calibrated to other trims and misread three codes.
+     - Medium
+     - reltol = 1e-3 and trtol = 1 stay in the deck. The criterion, against the same transient at reltol = 3e-4: every latency within 1 ns, power within 1 %, every positive strobe margin within 1 ns, every code whose decisions all came before their strobes the same, trims within one code (itaso/convergence.py).
+     - make convergence (tt pair); tests/test_convergence.py.
+   * - DR-28
+     - The SNDR row stands on 0.1 dB at ss_cold (35.60 dB against 35.5), from slice 2 toggling 17.8 mV low when D1 = 0 (DR-21).
+     - Medium
+     - The row is not touched; DR-21's fix has to lift ss_cold, and every run report gives the SNDR margin at each corner.
+     - model at every corner (row sndr).
+   * - DR-29
+     - CI costs about 514 CPU-minutes; on a 2-core machine it would need more than four hours against CI's 120-minute limit.
+     - Medium
+     - .ci/run prints its CPU minutes beside its wall time; CPU is cut where no row's figure depends on it, never by fewer levels, clocks, corners, seeds or a looser tolerance.
+     - .ci/run's own wall and CPU minutes; pending row ci_time.
 
 State of each finding
 ---------------------

@@ -1,9 +1,6 @@
-"""Figures of the whole-converter transients: calibration, then one conversion for each level.
+"""Figures of the whole-converter transient: calibration, then one conversion for each level.
 
-A record is one transient's traces. The calibration record runs from reset through CAL_DONE and
-its first levels; a level record converts further levels after a conversion of the level before
-them. Each level conversion is judged in the record that holds it, and the figures of all the
-records are then put together as one run's.
+A record is one transient's traces, from reset through CAL_DONE and every level.
 """
 
 import numpy as np
@@ -18,7 +15,8 @@ TRIM_BITS = 4
 
 def vectors():
     """The traces the adc decks write, in this order."""
-    names = ["v(clk)", "v(rst_n)", "v(caldone)", "v(done)"]
+    names = ["v(clk)", "v(rst_n)", "v(caldone)", "v(done)", "v(cal)"]
+    names += ["v(tap%d)" % bit for bit in range(BITS)]
     names += ["v(dout%d)" % bit for bit in range(BITS)]
     names += ["v(xdut.xs%d.dr)" % k for k in range(1, SLICES + 1)]
     names += ["v(xdut.stb%d)" % k for k in range(1, SLICES + 1)]
@@ -90,6 +88,37 @@ def trims_at(time, wave, vdd, when):
     """The six trim codes on the trim lines at `when` (1 = MSB slice first)."""
     return [sum(measure.logic_level(measure.value_at(time, wave["v(t%d_%d)" % (k, b)], when), vdd) << b
                 for b in range(TRIM_BITS)) for k in range(1, SLICES + 1)]
+
+
+# the logic's outputs, which must hold from CAL_DONE to the record's end
+LOGIC_OUTPUTS = ["v(cal)"] + ["v(tap%d)" % bit for bit in range(BITS)] + \
+    ["v(t%d_%d)" % (k, b) for k in range(1, SLICES + 1) for b in range(TRIM_BITS)] + ["v(caldone)"]
+# time for the logic's buffers to settle after CAL_DONE's crossing
+LOGIC_SETTLE = 10e-9
+
+
+def logic_moves(time, wave, vdd, cal_done, settle=LOGIC_SETTLE):
+    """How many of the logic's outputs leave their logic level after CAL_DONE + settle.
+
+    Each output's level is taken at cal_done + settle (a voltage between the rails' 30 % and 70 %
+    there is an error); it has moved if it later leaves that level's band (below 30 % of VDD for
+    a 0, above 70 % for a 1). CAL_DONE itself must be 1 there.
+    """
+    start = cal_done + settle
+    if start >= time[-1]:
+        raise MeasureError("the record ends before CAL_DONE has settled")
+    after = time >= start
+    moved = 0
+    for name in LOGIC_OUTPUTS:
+        if name not in wave:
+            raise MeasureError("the record has no %s" % name)
+        trace = wave[name]
+        level = measure.logic_level(measure.value_at(time, trace, start), vdd)
+        if name == "v(caldone)" and level != 1:
+            raise MeasureError("CAL_DONE is low %.3g ns after it rose" % (settle * 1e9))
+        later = trace[after]
+        moved += bool(np.any(later < 0.7 * vdd) if level else np.any(later > 0.3 * vdd))
+    return moved
 
 
 def level_figures(time, wave, vdd, vref, levels, sample_times, read_delay=READ_DELAY,
@@ -210,35 +239,15 @@ def median_points(counts, what):
     return [int(round(float(np.median([period[phase] for period in counts])))) for phase in range(3)]
 
 
-def combine(calibration_record, level_records, vdd, levels):
-    """One run's figures from the calibration record and the level records.
-
-    calibration_record: (time, wave, calibration(...)) of the transient that ran the calibration.
-    level_records: (time, wave, level_figures(...) results, indices into levels) of each
-    record that converts levels, the calibration record among them if it does. Every level must
-    be converted exactly once, and every level record must show the trims that the calibration
-    left.
-    """
-    time, wave, cal = calibration_record
+def combine(time, wave, cal, ordered, vdd, levels):
+    """One run's figures from its record, calibration(...) and level_figures(...) of every level
+    in the levels' order. The trims are read at the record's end."""
+    if len(ordered) != len(levels):
+        raise MeasureError("%d level results for %d levels" % (len(ordered), len(levels)))
     found = {"cal_clocks": cal["cal_clocks"]}
-    trims = trims_at(time, wave, vdd, time[-1])
-    for k, code in enumerate(trims, 1):
+    for k, code in enumerate(trims_at(time, wave, vdd, time[-1]), 1):
         found["trim%d" % k] = code
 
-    per_level = {}
-    for level_time, level_wave, results, indices in level_records:
-        if len(results) != len(indices):
-            raise MeasureError("a level record holds %d results for %d levels" % (len(results), len(indices)))
-        if trims_at(level_time, level_wave, vdd, level_time[-1]) != trims:
-            raise MeasureError("a level record's trims differ from the calibration's")
-        for index, result in zip(indices, results):
-            if index in per_level:
-                raise MeasureError("level %d converted twice" % index)
-            per_level[index] = result
-    if sorted(per_level) != list(range(len(levels))):
-        raise MeasureError("levels %s not converted" % sorted(set(range(len(levels))) - set(per_level)))
-
-    ordered = [per_level[index] for index in range(len(levels))]
     latencies = [done - fall for fall, done in cal["pairs"]] + [r["latency"] for r in ordered]
     found["latency_ns"] = max(latencies) * 1e9
     found["code_err_lsb"] = max(abs(r["at_read"] - r["expected"]) for r in ordered)
@@ -268,7 +277,7 @@ def figures(time, wave, vdd, vref, levels, sample_times, **reads):
     if cal["cal_done"] > sample_times[0] - 0.5e-6:
         raise MeasureError("calibration still running at the first level (CAL_DONE at %.3g s)" % cal["cal_done"])
     results = level_figures(time, wave, vdd, vref, levels, sample_times, **reads)
-    return combine((time, wave, cal), [(time, wave, results, list(range(len(levels))))], vdd, levels)
+    return combine(time, wave, cal, results, vdd, levels)
 
 
 def model_agreement(levels, found, model_codes):

@@ -86,6 +86,23 @@ def find_toggle(decide_at, low, high, tolerance, max_steps=60):
     return 0.5 * (low + high)
 
 
+def predict_toggle(code, known, step):
+    """Toggle point (mV) at trim code `code`, predicted from those measured (`known`, code -> mV):
+    along the line through the two measured codes nearest to it, or from the one measured at
+    `step` mV a code. A prediction only places a bracket, which find_toggle widens if wrong.
+    """
+    if not known:
+        raise SearchError("no toggle point to predict code %r from" % code)
+    values = list(known.values()) + [step]
+    if any(not isinstance(value, (int, float)) or not math.isfinite(value) for value in values):
+        raise SearchError("toggle point or step is not a number: %r, %r" % (known, step))
+    nearest = sorted(known, key=lambda c: (abs(c - code), c))[:2]
+    if len(nearest) == 1:
+        return known[nearest[0]] + step * (code - nearest[0])
+    a, b = nearest
+    return known[a] + (known[b] - known[a]) / (b - a) * (code - a)
+
+
 def trim_step(toggle_low_code, toggle_high_code, codes=TRIM_MAX):
     """Average trim step from the toggle points at code 0 and code 15."""
     return (toggle_high_code - toggle_low_code) / codes

@@ -21,6 +21,20 @@ def signoff_environment(bench, environ=None):
         raise SystemExit("%s: missing or bad signoff environment: %s" % (bench, error))
 
 
+def mismatch_seed(bench, environ=None):
+    """The mismatch seed of this run: None for the nominal run (SIGNOFF_SEED empty), else the
+    sample's seed (a positive integer). A missing or garbled SIGNOFF_SEED ends the bench."""
+    environ = os.environ if environ is None else environ
+    if "SIGNOFF_SEED" not in environ:
+        raise SystemExit("%s: missing signoff environment: SIGNOFF_SEED" % bench)
+    text = environ["SIGNOFF_SEED"]
+    if text == "":
+        return None
+    if not (text.isascii() and text.isdigit()) or int(text) < 1:
+        raise SystemExit("%s: bad SIGNOFF_SEED %r: neither empty (nominal) nor a seed" % (bench, text))
+    return int(text)
+
+
 class SessionError(RuntimeError):
     """ngspice ended early or reported an error."""
 

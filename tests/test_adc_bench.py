@@ -54,50 +54,24 @@ class ScheduleTest(unittest.TestCase):
         self.assertGreater(adc.STEP_AHEAD, adc.PERIOD / 2)
         self.assertLess(adc.STEP_AHEAD, adc.PERIOD)
 
-    def test_level_transient_warms_up_first(self):
-        levels = [(code, (code + 0.5) / 64) for code in range(16)]
-        samples = adc.level_schedule(levels, 6, 10)
-        # warm-up level 5, levels 6 to 10, and level 11's input step
-        self.assertEqual(len(samples), 7)
-        self.assertAlmostEqual(samples[0], adc.rise(0) + adc.PERIOD / 2)
-        self.assertAlmostEqual(samples[5], adc.rise(5) + adc.PERIOD / 2)
-        # the last level has no level after it
-        self.assertEqual(len(adc.level_schedule(levels, 11, 15)), 6)
-
-    def test_chunks_cover_every_level_once(self):
-        indices = list(range(adc.FIRST_LEVELS))
-        for first, last in adc.CHUNKS:
-            indices += range(first, last + 1)
-        self.assertEqual(sorted(indices), list(range(16)))
-        self.assertEqual(adc.CHUNKS[0][0], adc.FIRST_LEVELS)
-
 
 class DeckTest(unittest.TestCase):
-    def test_calibration_deck_holds_the_logic(self):
-        text = adc.deck(ENV, [(0.0, 0.5)], None, "calibration", 20e-6)
+    def test_deck_holds_the_logic(self):
+        text = adc.deck(ENV, [(0.0, 0.5)], "calibration", 20e-6)
         self.assertIn("cal_logic.inc", text)
         self.assertIn("XLOGIC", text)
-        self.assertIn("trtol=1", text)
+        self.assertIn(".option reltol=0.001 klu trtol=1\n", text)
         self.assertIn("VGUARD", text)
 
-    def test_level_deck_holds_the_levels_the_calibration_left(self):
-        logic = {net: 0 for net in adc.LOGIC_NETS}
-        logic.update({"caldone": 1, "t3_2": 1})
-        text = adc.deck(ENV, [(0.0, 0.5)], logic, "levels", 20e-6)
-        self.assertNotIn("cal_logic.inc", text)
-        self.assertNotIn("XLOGIC", text)
-        self.assertIn("trtol=1", text)
-        self.assertIn("VL_caldone l_caldone 0 1.8\n", text)
-        self.assertIn("VL_t3_2 l_t3_2 0 1.8\n", text)
-        self.assertIn("VL_t3_1 l_t3_1 0 0\n", text)
-        self.assertIn("VL_cal l_cal 0 0\n", text)
-        for net in adc.LOGIC_NETS:
-            self.assertIn("XL_%s l_%s 0 0 vddl vddl %s sky130_fd_sc_hd__buf_2" % (net, net, net), text)
+    def test_tolerance_is_written_in_the_deck(self):
+        text = adc.deck(ENV, [(0.0, 0.5)], "calibration", 20e-6, reltol=3e-4)
+        self.assertIn(".option reltol=0.0003 klu trtol=1\n", text)
+        self.assertEqual(text.count(".option"), 1)
 
-    def test_level_deck_needs_every_level(self):
-        logic = {net: 0 for net in adc.LOGIC_NETS if net != "tap3"}
-        with self.assertRaises(KeyError):
-            adc.deck(ENV, [(0.0, 0.5)], logic, "levels", 20e-6)
+    def test_every_output_of_the_logic_is_saved(self):
+        saved = adc.adc_figures.vectors()
+        for net in adc.LOGIC_NETS:
+            self.assertIn("v(%s)" % net, saved)
 
 
 if __name__ == "__main__":

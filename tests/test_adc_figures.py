@@ -15,7 +15,7 @@ class SyntheticRun:
     """A made-up converter run with known figures, on a 1 ns grid."""
 
     def __init__(self, codes, latencies, read_codes=None, cal_clocks=3, track_ua=12.0, idle_ua=2.0,
-                 after_codes=None, after_delay=5e-9):
+                 after_codes=None, after_delay=5e-9, cal_latency=200e-9):
         self.levels = [(code, (code + 0.5) / 64) for code in codes]
         periods = cal_clocks + 3 + len(codes)
         self.time = np.arange(0, periods * PERIOD + 1e-9, 1e-9)
@@ -33,7 +33,7 @@ class SyntheticRun:
         for index in range(periods):
             fall = index * PERIOD + PERIOD / 2
             level = index - first
-            latency = latencies[level] if 0 <= level < len(codes) else 200e-9
+            latency = latencies[level] if 0 <= level < len(codes) else cal_latency
             done_window = (t >= fall + latency) & (t < (index + 1) * PERIOD)
             wave["v(done)"][done_window] = VDD
             for k in range(1, 7):
@@ -127,59 +127,62 @@ class FiguresTest(unittest.TestCase):
             run.figures()
 
 
-class SplitRecordsTest(unittest.TestCase):
-    """The same run cut into a calibration record and level records gives the same figures."""
+class WorstLatencyTest(unittest.TestCase):
+    def test_worst_latency_in_either_phase(self):
+        # the worst conversion is a calibration one in one run and a level in the other
+        for cal_latency, latencies, worst in ((300e-9, [200e-9, 210e-9, 220e-9], 300),
+                                              (200e-9, [200e-9, 310e-9, 220e-9], 310)):
+            run = SyntheticRun([31, 51, 12], latencies, cal_latency=cal_latency)
+            self.assertAlmostEqual(run.figures()["latency_ns"], worst, delta=1.5)
 
+
+class LogicMovesTest(unittest.TestCase):
     def setUp(self):
-        self.run = SyntheticRun([31, 51, 12, 0], [230e-9, 260e-9, 240e-9, 250e-9])
-        self.whole = self.run.figures()
+        self.run = SyntheticRun([31, 32, 0], [230e-9] * 3)
+        self.cal_done = adc_figures.calibration(self.run.time, self.run.wave, VDD)["cal_done"]
 
-    def cut(self, start, stop):
-        inside = (self.run.time >= start) & (self.run.time <= stop)
-        return self.run.time[inside], {name: trace[inside] for name, trace in self.run.wave.items()}
+    def moves(self):
+        return adc_figures.logic_moves(self.run.time, self.run.wave, VDD, self.cal_done)
 
-    def records(self, split):
-        run = self.run
-        time, wave = self.cut(0, run.sample_times[split - 1] + PERIOD / 2 + 100e-9)
-        cal = adc_figures.calibration(time, wave, VDD)
-        first = adc_figures.level_figures(time, wave, VDD, 1.0, run.levels[:split], run.sample_times[:split])
-        later_time, later_wave = self.cut(run.sample_times[split] - PERIOD, run.time[-1])
-        later = adc_figures.level_figures(later_time, later_wave, VDD, 1.0, run.levels[split:], run.sample_times[split:])
-        return (time, wave, cal), [(time, wave, first, list(range(split))),
-                                   (later_time, later_wave, later, list(range(split, len(run.levels))))]
+    def test_quiet_logic(self):
+        self.assertEqual(self.moves(), 0)
 
-    def test_split_equals_whole(self):
-        cal, levels = self.records(2)
-        split = adc_figures.combine(cal, levels, VDD, self.run.levels)
-        for name in ("code_err_lsb", "cal_clocks", "dout_hold_errors", "trim3", "code_51", "hold_51_after"):
-            self.assertEqual(split[name], self.whole[name], name)
-        for name in ("latency_ns", "strobe_margin_ns", "power_uw", "track_ua", "vref_uw", "latency_12_ns"):
-            self.assertAlmostEqual(split[name], self.whole[name], delta=1e-6, msg=name)
-        self.assertAlmostEqual(split["latency_51_ns"], 260, delta=1.5)
+    def test_each_output_that_moves_is_counted(self):
+        late = self.run.time > self.run.sample_times[1]
+        self.run.wave["v(cal)"][late] = VDD
+        self.assertEqual(self.moves(), 1)
+        self.run.wave["v(tap4)"][late] = VDD
+        # a trim bit at 1 that falls, and one at 0 that rises
+        self.run.wave["v(t1_0)"][late] = 0.0
+        self.run.wave["v(t1_3)"][late] = VDD
+        self.assertEqual(self.moves(), 4)
 
-    def test_level_converted_twice_or_never_fails(self):
-        cal, levels = self.records(2)
-        twice = levels + [levels[1]]
-        with self.assertRaisesRegex(MeasureError, "twice"):
-            adc_figures.combine(cal, twice, VDD, self.run.levels)
-        with self.assertRaisesRegex(MeasureError, "not converted"):
-            adc_figures.combine(cal, levels[:1], VDD, self.run.levels)
+    def test_glitch_past_a_third_of_the_supply_counts(self):
+        self.run.wave["v(tap0)"][np.argmin(np.abs(self.run.time - self.run.sample_times[2]))] = 0.31 * VDD
+        self.assertEqual(self.moves(), 1)
 
-    def test_level_record_with_other_trims_fails(self):
-        cal, levels = self.records(2)
-        later_time, later_wave, results, indices = levels[1]
-        later_wave = dict(later_wave)
-        later_wave["v(t3_0)"] = VDD - later_wave["v(t3_0)"]
-        with self.assertRaisesRegex(MeasureError, "trims"):
-            adc_figures.combine(cal, [levels[0], (later_time, later_wave, results, indices)], VDD, self.run.levels)
+    def test_move_before_cal_done_does_not_count(self):
+        early = self.run.time < self.cal_done
+        self.run.wave["v(cal)"][early] = VDD
+        self.assertEqual(self.moves(), 0)
 
-    def test_worst_latency_in_either_record(self):
-        # the worst conversion is in the first record one way and in the later one the other way
-        for latencies, worst in (([300e-9, 200e-9, 210e-9, 220e-9], 300), ([200e-9, 210e-9, 220e-9, 310e-9], 310)):
-            self.run = SyntheticRun([31, 51, 12, 0], latencies)
-            cal, levels = self.records(2)
-            self.assertAlmostEqual(adc_figures.combine(cal, levels, VDD, self.run.levels)["latency_ns"], worst,
-                                   delta=1.5)
+    def test_cal_done_that_falls_counts(self):
+        self.run.wave["v(caldone)"][self.run.time > self.run.sample_times[2]] = 0.0
+        self.assertEqual(self.moves(), 1)
+
+    def test_missing_output_fails(self):
+        del self.run.wave["v(tap3)"]
+        with self.assertRaisesRegex(MeasureError, "tap3"):
+            self.moves()
+
+    def test_record_ending_at_cal_done_fails(self):
+        with self.assertRaises(MeasureError):
+            adc_figures.logic_moves(self.run.time, self.run.wave, VDD, self.run.time[-1])
+
+    def test_mid_rail_output_fails(self):
+        self.run.wave["v(t2_1)"][:] = VDD / 2
+        with self.assertRaises(MeasureError):
+            self.moves()
 
 
 class PhasePointsTest(unittest.TestCase):

@@ -102,6 +102,38 @@ class TrimSearch(unittest.TestCase):
         self.assertFalse(search.end_code(7))
 
 
+class PredictToggle(unittest.TestCase):
+    def test_from_one_point_at_the_given_step(self):
+        self.assertAlmostEqual(search.predict_toggle(7, {5: -0.4}, 2.0), 3.6)
+        self.assertAlmostEqual(search.predict_toggle(3, {5: -0.4}, 2.0), -4.4)
+
+    def test_along_the_two_nearest_points(self):
+        # low codes 1.5 mV apart, 2.5 mV above code 7: the two nearest set the slope
+        known = {5: -2.0, 7: 1.0, 8: 3.5}
+        self.assertAlmostEqual(search.predict_toggle(0, known, 2.0), -9.5)
+        self.assertAlmostEqual(search.predict_toggle(15, known, 2.0), 21.0)
+        self.assertAlmostEqual(search.predict_toggle(6, known, 2.0), -0.5)
+
+    def test_measured_code_gives_its_point(self):
+        self.assertAlmostEqual(search.predict_toggle(8, {7: 1.0, 8: 3.5}, 2.0), 3.5)
+
+    def test_model_comparator_is_predicted_exactly(self):
+        model = ModelComparator(4.6, 1.9)
+        known = {code: model.threshold(code) for code in (5, 7, 8)}
+        for code in (0, 15):
+            self.assertAlmostEqual(search.predict_toggle(code, known, 2.0), model.threshold(code))
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(search.SearchError):
+            search.predict_toggle(7, {}, 2.0)
+        with self.assertRaises(search.SearchError):
+            search.predict_toggle(7, {5: float("nan")}, 2.0)
+        with self.assertRaises(search.SearchError):
+            search.predict_toggle(7, {5: "-0.4"}, 2.0)
+        with self.assertRaises(search.SearchError):
+            search.predict_toggle(7, {5: -0.4}, float("inf"))
+
+
 class TrimStep(unittest.TestCase):
     def test_step_from_end_toggles(self):
         model = ModelComparator(1.0, 1.8)

@@ -4,7 +4,7 @@ import tempfile
 import unittest
 
 from itaso import session
-from itaso.session import signoff_environment
+from itaso.session import mismatch_seed, signoff_environment
 
 GOOD = {"SIGNOFF_DIR": "/run", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
         "SIGNOFF_VDD": "1.7", "SIGNOFF_TEMP": "-40", "SIGNOFF_VREF": "1.0"}
@@ -29,6 +29,26 @@ class EnvironmentTest(unittest.TestCase):
     def test_garbled_fails(self):
         with self.assertRaises(SystemExit):
             signoff_environment("drift", dict(GOOD, SIGNOFF_VDD="1.7V"))
+
+
+class MismatchSeedTest(unittest.TestCase):
+    def test_nominal_run_has_an_empty_seed(self):
+        self.assertIsNone(mismatch_seed("offset", dict(GOOD, SIGNOFF_SEED="")))
+
+    def test_sample_gives_its_seed(self):
+        self.assertEqual(mismatch_seed("offset", dict(GOOD, SIGNOFF_SEED="2")), 2)
+        self.assertEqual(mismatch_seed("offset", dict(GOOD, SIGNOFF_SEED="50001")), 50001)
+
+    def test_missing_fails(self):
+        with self.assertRaises(SystemExit) as caught:
+            mismatch_seed("offset", GOOD)
+        self.assertIn("SIGNOFF_SEED", str(caught.exception))
+
+    def test_garbled_fails(self):
+        for text in ("x", "1.5", "-3", "0", " ", " 2", "nominal"):
+            with self.assertRaises(SystemExit, msg=repr(text)) as caught:
+                mismatch_seed("offset", dict(GOOD, SIGNOFF_SEED=text))
+            self.assertIn("offset", str(caught.exception))
 
 
 class MemoryTest(unittest.TestCase):

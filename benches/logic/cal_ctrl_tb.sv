@@ -18,7 +18,7 @@ module cal_ctrl_tb;
   localparam int HIGH = 17 * HALF;
   localparam int LIMIT = 40;              // clocks from reset release to cal_done
   localparam int WAIT = 64;               // clocks before a run is given up
-  localparam int HOLD = 8;                // clocks watched after cal_done
+  localparam int HOLD = 24;               // clocks watched after cal_done
   localparam int FIXED = 14;
   localparam int DRAWN = 4;
   localparam int CUT = FIXED + DRAWN;     // run cut by a reset, then a restart

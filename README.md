@@ -68,7 +68,7 @@ capacitance only, wherever a bench holds it):
 
 | bench | netlist |
 |---|---|
-| adc | whole circuit: extracted slice, other blocks on their schematics; calibration and the first six levels with the logic in Icarus, the other ten levels in two transients side by side, each after a conversion of the level before it, with the logic's outputs held as the calibration left them |
+| adc | whole circuit: extracted slice, other blocks on their schematics; one transient a corner from reset through the calibration and all 16 levels, with the logic in Icarus throughout |
 | lookahead | whole circuit: extracted slice, other blocks on their schematics, calibration off and every trim at mid code |
 | offset, topplate, drift, cap_ratio | extracted slice; the timing block's edges replayed (pending: slice_bench_drive) |
 | model | block runs on the extracted slice (ratios, offsets, delay, sampled noise); comparator noise from `.noise` on the schematic comparator |
@@ -95,21 +95,20 @@ make test
 
 `make test` runs the project's unit tests, draws the slice (`make layout`, gdstk), then runs
 `signoff run` on the two configurations in `signoff/` side by side, then prints `signoff/pending`.
-`.ci/run` installs what is missing and runs the same two commands. The CI run of 2026-12-24 (commit 9f05f4a) took 98
-minutes on 8 cores against the 30 minutes aimed at; the adc bench has since been split (54
-minutes at tt against 67 for one transient, signoff sim of 2026-12-25 with four adc runs on the
-machine).
+`.ci/run` installs what is missing, runs the same two commands and prints its wall and CPU
+minutes. CI_TIME_PLACEHOLDER
 `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI.
 
-While working, one bench at one corner: `signoff sim signoff/itaso.toml adc --corner tt`
-(`ITASO_ADC_SINGLE=1` in the environment runs every level in the calibration transient).
+While working, one bench at one corner: `signoff sim signoff/itaso.toml adc --corner tt`.
+`make convergence` runs the adc bench at tt at its own reltol and at one three times tighter,
+side by side, and compares them (about 70 minutes, outside CI).
 
 ## Open items
 
 `signoff/pending` lists every row not met yet and every part of the specification not built yet,
-with its reason: the rows that the extracted slice misses (strobe margin, exact codes, the output
-word at the clock edge, the network's ratios, threshold drift and the top-plate shift), and the
-benches whose drives still stand in for blocks. `doc/design_review.rst` gives each design-review
+with its reason: the rows that the extracted slice misses (strobe margin, exact codes, the
+network's ratios, threshold drift and the top-plate shift), the benches whose drives still stand
+in for blocks, and CI's time. `doc/design_review.rst` gives each design-review
 finding with the run that covers it and the runs at the crossings, `doc/failures.md` each design
 failure met so far, with its cause and fix, and `doc/interface.md` the clock, reference and power
 conditions simulated.

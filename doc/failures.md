@@ -79,12 +79,19 @@ many points is the logic's XSPICE devices: with any of them in the circuit, ngsp
 transient's truncation-error factor trtol from 7 to 1 for the whole circuit. The first 4 us of
 the deck took 1,156 accepted and 529 rejected points (79 s) with trtol at 1 and 309 and 109
 points (42 s) with ngspice's own 7 (`set xtrtol=7`, scratch runs of 2026-12-25 at tt). trtol = 1
-is the accuracy every adc record has had, so it stays, and the level transients, which hold no
-XSPICE device, set it themselves. The bench now runs the calibration and the first six levels in
-one transient and the other ten in two transients side by side, started when CAL_DONE rises,
-each after a conversion of the level before its first; the reset is released before the first
-CLK edge and the first level follows CAL_DONE at once (the old record spent three clocks on a
-conversion before reset and two spare ones).
+is the accuracy every adc record has had, so it stays (DR-27: at trtol = 7 the same deck
+calibrated to other trims and misread three codes).
+
+A first fix ran the calibration and the first six levels in one transient and the other ten in
+two transients side by side, started when CAL_DONE rose, each after a conversion of the level
+before its first, with the logic's outputs held as DC. It saved little (53 to 55 minutes a corner
+against 43 to 46 for the single transient with two runs on the machine, DR-26), and ten levels
+were then converted with no calibration logic in their transient, which the specification's
+first row ("after calibration in the same transient") does not allow. The bench is one
+transient a corner again, from reset through all 16 levels with the logic co-simulated
+throughout, and it fails if CAL, TAP, a trim or CAL_DONE moves after CAL_DONE. What stays from
+that work: the reset is released before the first CLK edge and the first level follows CAL_DONE
+at once (the old record spent three clocks on a conversion before reset and two spare ones).
 
 ## Lower slices turned too late after a higher bit changed
 
