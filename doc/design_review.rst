@@ -166,7 +166,7 @@ schematic; three figures are tt / ss_cold / ff_hot.
      - Met: 52.6 / 38.6 / 83.1 uW (120 at tt), track_ua 44.9 at tt.
    * - DR-3
      - adc: dout_hold_errors (row dout_hold)
-     - Open: 0 / 2 / 1; whole words fall in one time step at the CLK edge, see DR-18.
+     - Met: 0 / 0 / 0 (CI run of 2026-12-25, commit a982dca), with breakpoints ahead of every CLK edge; the words lost before were the simulator's (failures log).
    * - DR-4
      - switches (row switch_ron), schematic
      - Met: 1.55 / 3.64 / 1.22 kOhm; codes 62 and 63 exact at ss_cold.
@@ -184,7 +184,7 @@ schematic; three figures are tt / ss_cold / ff_hot.
      - Met: 1.78 / 1.92 / 1.61 mV a code, segments 1.59 to 1.97 mV; no end code over 40 seeds.
    * - DR-9
      - adc: sim_minutes; CI wall time
-     - 62.0 / 65.0 / 61.8 minutes a corner on the extracted slice (limit 105), then the model's block runs for the agreement row; the whole CI run 98 minutes (commit 9f05f4a).
+     - 52.6 / 55.1 / 52.4 minutes a corner on the extracted slice (limit 105), the model's block runs for the agreement row beside it; the whole CI run 62 minutes and 394 CPU-minutes (2026-12-25, commit a982dca).
    * - DR-10
      - ladder (row ladder_taps), schematic
      - Met at tt: 0.08 to 0.36 mV over 20 seeds.
@@ -208,16 +208,28 @@ schematic; three figures are tt / ss_cold / ff_hot.
      - Top plate inside the rails: 0.557 to 1.375 V at tt, least 0.522 V, headroom at least 248 mV. Shift open: -1.48 / -1.14 / -1.55 mV against 1 mV (schematic after the release delay: -0.33 at ff_hot, -0.70 at ss_cold).
    * - DR-18
      - latch_hold (rows latch_hold, latch_hold_margin), schematic; adc reads around the CLK edge
-     - Met in latch_hold: no word lost over 64 codes and four loads, 2.39 / 2.92 / 2.03 ns from slave closing to master opening. The adc bench still loses whole words (DR-3).
+     - Met in latch_hold: no word lost over 64 codes and four loads, 2.39 / 2.92 / 2.03 ns from slave closing to master opening. The adc bench holds every word through the edge at every corner (DR-3).
    * - DR-19
      - lookahead (row msb_decision); drift (row drift)
      - MSB held to the line's first tap; its trim is now the other slices' (7 at tt), and 1 to 5 mV either side of its toggle point all 8 decisions follow the input (row msb_decision met, msb_kick closed). Drift open on the extracted slice: 4.06 mV (schematic 0.38 mV).
    * - DR-20
      - offset: residual_op_mv beside residual_mv
-     - Printed: -2.74 to -0.20 mV (ss_cold) and -2.29 to -0.60 mV (ff_hot) over 20 seeds, against a calibration-condition residual of -0.96 to 0.79 mV. The model bench measures every slice in operating conditions at both ends of its range and takes both: slice 2 toggles up to 17.8 mV low (ss_cold) when the higher groups step, which explains code 15 reading 16 (failures log); model SNDR 37.1 / 36.4 / 37.2 dB.
+     - Printed: -2.74 to -0.20 mV (ss_cold) and -2.29 to -0.60 mV (ff_hot) over 20 seeds, against a calibration-condition residual of -0.96 to 0.79 mV. With the offset bench's predicted brackets (commit a982dca) one figure of this kind moved by more than the bisection's 0.08 mV: residual_op_low_mv of ff_hot seed 1 read -0.60, -0.82 and -0.70 mV with three orders of conversions in the session (signoff sim of 2026-12-25), a decision near the toggle point latching 0 in one order and 1 at a lower input in another; the cause is not known, no row reads the figure, and the calibration-condition residual of the same runs agreed within 0.08 mV. The model bench measures every slice in operating conditions at both ends of its range and takes both: slice 2 toggles up to 17.8 mV low (ss_cold) when the higher groups step, which explains code 15 reading 16 (failures log); model SNDR 37.1 / 36.4 / 37.2 dB.
    * - DR-23
      - model (rows sndr, dnl_stretch); tests/test_model.py, tests/test_model_params.py
      - Fixed in the model. At tt only, from the model on block runs of the extracted slice (model bench, signoff sim of 2026-12-25 at 09:18 UTC, worst seed 7 of 20): SNDR 36.59 dB, DNL 0.73 LSB, INL 0.63 LSB with the ratio error counted once, against 36.46 / 0.73 / 0.66 with it counted twice (09:00 UTC) and 37.12 / 0.64 / 0.51 with the late rule and the interpolation as well (08:50 UTC), same netlist; decision slack 4.42 to 5.64 ns; MSB offset +2.62 mV after its trim, its threshold VREF/2 + 0.03 mV; the code-15 centre converts to 16, as in the transistors. ss_cold, ff_hot and the adc bench's row agree not rerun.
+   * - DR-26
+     - adc at every corner: logic_moves_after_cal_done; logic bench
+     - Fixed: one transient a corner, the logic co-simulated from reset to the last level's read; at tt (signoff sim of 2026-12-25, commit a982dca) 48,106 accepted points in 39 minutes with three other runs on the machine, no output of the logic moved after CAL_DONE, trims 7,7,6,7,7,7, codes and latency as the review's single transient. The logic bench watches 24 clocks after cal_done (9,289 checks, failures 0). In CI (2026-12-25, commit a982dca) the same at every corner: no output of the logic moved after CAL_DONE, 48,106 / 49,454 / 47,991 points, 52.6 / 55.1 / 52.4 minutes a corner (36 to 38 of them up to CAL_DONE), trims 7,7,6,7,7,7 / 5,5,5,5,5,6 / 9,8,8,8,8,8.
+   * - DR-27
+     - make convergence: the adc bench at tt at reltol 1e-3 and 3e-4 (signoff sim of 2026-12-25, commit a982dca, 48,106 and 75,965 points, 39 and 65 minutes)
+     - Held: every latency within 0.7 ns, power 52.60 against 52.53 uW (0.12 %), every positive strobe margin within 0.5 ns, every code whose decisions all came before their strobes the same, trims equal but slice 3's (6 against 7, one code). What moved were the late decisions: code 7 read 8 with a margin of -46.3 ns against 7 with -24.2 ns, and code 33 kept its code with -24.4 against +8.0 ns. To be repeated, with every code held equal, once DR-22 is fixed.
+   * - DR-28
+     - model (row sndr)
+     - Met with 1.09 / 0.10 / 1.13 dB of margin: 36.59 / 35.60 / 36.63 dB against 35.5 (CI run of 2026-12-25, commit a982dca); DNL 0.73 / 1.05 / 0.70 LSB. The ss_cold margin waits on DR-21.
+   * - DR-29
+     - .ci/run's wall and CPU minutes
+     - .ci/run prints both. The CI run of 2026-12-25 (commit a982dca, clean clone, empty HOME) took 62 wall minutes and 394 CPU-minutes against 71 and 514 for commit e2f2ae6. The offset bench's mismatch samples no longer bisect the trim codes 0 and 15, whose rows are judged on the nominal runs alone, and every bisection starts on a bracket about a predicted toggle: its 43 runs took 82.6 CPU-minutes against 132. Beside the three adc transients (about 160 CPU-minutes) the run still needs about 230 CPU-minutes against the 100 aimed at, so ci_time stays listed.
 
 Runs at the crossings of the ranges
 -----------------------------------

@@ -40,6 +40,27 @@ from. Every row at every corner, the project's own rows, margins and curves are 
 datasheet, `doc/datasheet.md`; `make datasheet` writes both tables from a finished `signoff run`.
 
 <!-- results: written by doc/plots/datasheet_table.py -->
+| row | limit | worst over the corners | state | from |
+|---|---|---|---|---|
+| codes_tt | <= 1 LSB | 1 LSB | met | extracted slice |
+| codes | <= 1 LSB | 1 LSB (tt) | met | extracted slice |
+| latency | <= 400 ns | 313.7 ns (ss_cold) | met | extracted slice |
+| power | <= 120 uW | 52.6 uW | met | extracted slice |
+| power_stretch | <= 60 uW | 52.6 uW | met | extracted slice |
+| cal_clocks | <= 40 clocks | 27 clocks (tt) | met | extracted slice |
+| agree | <= 1 LSB | 1 LSB (tt) | met | model against extracted slice |
+| offset | -4 to 4 mV | -0.9375 mV (ss_cold) | met | extracted slice |
+| az_stability | >= 60 deg | 79.9 deg (ss_cold) | met | extracted slice |
+| sndr | >= 35.5 dB | 35.6 dB (ss_cold) | met | model |
+| dnl_stretch | <= 0.3 LSB | 1.049 LSB (ss_cold) | missed (stretch goal) | model |
+| cal_clocks_logic | <= 40 clocks | 27 clocks | met | logic bench |
+| logic_failures | <= 0 | 0 | met | logic bench |
+| logic_reset_unknown | <= 0 | 0 | met | logic bench |
+| flow_violations | <= 0 | 0 | met | logic flow |
+| flow_setup | >= 0 ns | 8.66 ns | met | logic flow |
+| flow_hold | >= 0 ns | 0.2091 ns | met | logic flow |
+
+From CI run of 2026-12-25, commit a982dca; the datasheet (`doc/datasheet.md`) has every row at every corner.
 <!-- end of results -->
 
 ## Blocks
@@ -96,7 +117,9 @@ make test
 `make test` runs the project's unit tests, draws the slice (`make layout`, gdstk), then runs
 `signoff run` on the two configurations in `signoff/` side by side, then prints `signoff/pending`.
 `.ci/run` installs what is missing, runs the same two commands and prints its wall and CPU
-minutes. CI_TIME_PLACEHOLDER
+minutes. The CI run of 2026-12-25 (commit a982dca, clean clone, empty HOME) took 62 minutes on
+8 cores and 394 CPU-minutes, against the 30 minutes that the specification aims at (listed in
+`signoff/pending`); 52 to 55 of those minutes are the adc bench's transient at each corner.
 `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI.
 
 While working, one bench at one corner: `signoff sim signoff/itaso.toml adc --corner tt`.

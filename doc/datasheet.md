@@ -3,7 +3,7 @@
 ITASO is a 6-bit, 200 kS/s asynchronous SAR ADC for SKY130 that calibrates its six comparators at
 start-up. It converts 0 V to VREF (1.0 V) on a 1.8 V supply (1.7 to 1.9 V, -40 to 85 C), and its
 code is ready at DONE 261 to 314 ns after the sampling edge over the three corners (adc bench, CI
-run of commit 9f05f4a), with no clock but the sampling clock.
+run of 2026-12-25, commit a982dca), with no clock but the sampling clock.
 The macro is the analog converter (`cells/itaso.spice`) and its calibration logic
 (`rtl/cal_ctrl.sv`, sky130_fd_sc_hd cells), which the integrator places together.
 
@@ -41,7 +41,7 @@ At start-up, after RST_N rises and two clocks of reset synchronisation, the logi
 comparator at a time. It switches the ladder tap at that comparator's threshold onto the input,
 forces the higher bits, and searches the comparator's 4-bit trim code MSB first, one conversion a
 bit. Calibration takes 27 CLK cycles (at most 40 are allowed; logic bench and adc bench, CI run of
-commit 9f05f4a), after which CAL falls, the ladder
+2026-12-25, commit a982dca), after which CAL falls, the ladder
 switches off, the codes hold and CAL_DONE rises.
 
 ## Timing
@@ -82,7 +82,7 @@ beyond the wiring. It supplies the group switches' charge at each decision, the 
 reference current, and the ladder's 4 to 5 uA while CAL is high. A source of higher impedance,
 or one with local decoupling in place of the 20 Ohm, has not been simulated. VIN was driven
 through 1 kOhm; the six networks and the sampler present about 0.6 pF to it while tracking (the
-capacitance whose kT/C matches the sampled noise at tt, model bench of the CI run of 2026-12-24).
+capacitance whose kT/C matches the sampled noise at tt, model bench of the CI run of 2026-12-25, commit a982dca).
 
 ## Supply
 
@@ -94,12 +94,12 @@ average over whole cycles and over the high phases; the low phase's average foll
 <!-- supply: written by doc/plots/datasheet_table.py -->
 | phase, 200 kS/s, 50 % duty | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply power, average over cycles after calibration, ladder off (uW) | 52.6 | 38.6 | 83.1 |
-| supply current while CLK is high (uA) | 44.9 | 34.7 | 63.3 |
+| supply power, average over cycles after calibration, ladder off (uW) | 52.6 | 38.7 | 83.1 |
+| supply current while CLK is high (uA) | 45.0 | 34.8 | 63.3 |
 | supply current while CLK is low, from the two above (uA) | 13.5 | 10.7 | 24.2 |
-| VREF power, average (uW) | 1.74 | 1.48 | 1.97 |
+| VREF power, average (uW) | 1.74 | 1.49 | 1.97 |
 
-From CI run of 2026-12-24, commit 9f05f4a (adc bench, whole circuit with the extracted slice).
+From CI run of 2026-12-25, commit a982dca (adc bench, whole circuit with the extracted slice).
 <!-- end of supply -->
 
 The calibration logic and its output buffers run on a supply of their own in the bench and are not
@@ -119,15 +119,15 @@ extracted by Magic").
 |---|---|---|---|---|---|---|---|---|
 | 16 DC code-centre inputs after calibration in the same transient: worst code error, typical corner (transistors, extracted LSB slice) (codes_tt) | <= 1 | LSB | 1 |  |  | 0 | yes | whole circuit, extracted slice, bench adc |
 | 16 DC code-centre inputs after calibration in the same transient: worst code error at every corner (transistors, extracted LSB slice) (codes) | <= 1 | LSB | 1 | 1 | 1 | 0 | yes | whole circuit, extracted slice, bench adc |
-| sampling edge to last output bit, worst conversion (transistors, extracted LSB slice) (latency) | <= 400 | ns | 284.9 | 313.6 | 261.1 | 86.4 | yes | whole circuit, extracted slice, bench adc |
-| supply power at 200 kS/s after calibration, ladder off (transistors) (power) | <= 120 | uW | 52.56 |  |  | 67.4 | yes | whole circuit, extracted slice, bench adc |
-| supply power at 200 kS/s, stretch goal (transistors) (power_stretch) | <= 60 | uW | 52.56 |  |  | 7.44 | yes (stretch) | whole circuit, extracted slice, bench adc |
+| sampling edge to last output bit, worst conversion (transistors, extracted LSB slice) (latency) | <= 400 | ns | 284.9 | 313.7 | 261.2 | 86.3 | yes | whole circuit, extracted slice, bench adc |
+| supply power at 200 kS/s after calibration, ladder off (transistors) (power) | <= 120 | uW | 52.6 |  |  | 67.4 | yes | whole circuit, extracted slice, bench adc |
+| supply power at 200 kS/s, stretch goal (transistors) (power_stretch) | <= 60 | uW | 52.6 |  |  | 7.4 | yes (stretch) | whole circuit, extracted slice, bench adc |
 | sample clocks from reset release to calibration done, in the whole-circuit transient (transistors) (cal_clocks) | <= 40 | clocks | 27 | 27 | 27 | 13 | yes | whole circuit, extracted slice, bench adc |
-| model codes against transistor codes on the 16-level bench, worst difference (agree) | <= 1 | LSB | 1 | 1 | 1 | 0 | yes | model against the whole circuit, extracted slice, bench adc |
-| residual LSB-comparator offset after the trim search, 20 mismatch seeds (transistors; pre-trim offset printed beside it) (offset) | -4 to 4 | mV |  | -0.9625 to 0.3438 (20 seeds) | -0.6938 to 0.7896 (20 seeds) | 3.04 | yes | extracted slice, bench offset |
+| model codes against transistor codes on the 16-level bench, worst difference (agree) | <= 1 | LSB | 1 | 0 | 1 | 0 | yes | model against the whole circuit, extracted slice, bench adc |
+| residual LSB-comparator offset after the trim search, 20 mismatch seeds (transistors; pre-trim offset printed beside it) (offset) | -4 to 4 | mV |  | -0.9375 to 0.3375 (20 seeds) | -0.7125 to 0.7875 (20 seeds) | 3.06 | yes | extracted slice, bench offset |
 | phase margin of a comparator stage in its autozero (unity-feedback) loop (az_stability) | >= 60 | deg | 80.78 | 79.9 | 80.64 | 19.9 | yes | schematic stage, extracted slice's operating point, bench azloop |
-| SNDR on a coherent full-scale sine (model, parameters from block runs at the same corner) (sndr) | >= 35.5 | dB | 37.12 | 36.42 | 37.19 | 0.921 | yes | model, block runs on the extracted slice, bench model |
-| worst DNL magnitude, stretch goal (model) (dnl_stretch) | <= 0.3 | LSB | 0.6408 | 1.046 | 0.59 | -0.746 | no (stretch) | model, block runs on the extracted slice, bench model |
+| SNDR on a coherent full-scale sine (model, parameters from block runs at the same corner) (sndr) | >= 35.5 | dB | 36.59 | 35.6 | 36.63 | 0.102 | yes | model, block runs on the extracted slice, bench model |
+| worst DNL magnitude, stretch goal (model) (dnl_stretch) | <= 0.3 | LSB | 0.7347 | 1.049 | 0.6996 | -0.749 | no (stretch) | model, block runs on the extracted slice, bench model |
 | sample clocks from reset release to calibration done (logic bench) (cal_clocks_logic) | <= 40 | clocks | 27 |  |  | 13 | yes | logic bench (Icarus), bench logic |
 | failed checks of the self-checking logic bench around the calibration model (logic_failures) | <= 0 |  | 0 |  |  | 0 | yes | logic bench (Icarus), bench logic |
 | outputs unknown after reset in the Icarus reset test (logic_reset_unknown) | <= 0 |  | 0 |  |  | 0 | yes | logic bench (Icarus), bench logic |
@@ -136,14 +136,14 @@ extracted by Magic").
 | worst hold slack at the slow and fast Liberty corners with 5% derate (flow_hold) | >= 0 | ns | 0.2091 |  |  | 0.209 | yes | OpenROAD flow, bench flow |
 | conversions within 30 uV of the MSB comparator's toggle point: worst distance from 31 or 32 (major_carry) | <= 1 | LSB | 0 |  |  | 1 | yes | whole circuit, extracted slice, bench lookahead |
 | MSB decisions on the wrong side for inputs 1 to 5 mV from its toggle point, every trim at mid code (DR-19) (msb_decision) | <= 0 |  | 0 |  |  | 0 | yes | whole circuit, extracted slice, bench lookahead |
-| least time from a slice's last decision crossing to its own latch strobe, level conversions (DR-7) (strobe_margin) | >= 0 | ns | -40.77 | -96.03 | -37.89 | -96 | no | whole circuit, extracted slice, bench adc |
-| codes that change between DONE and the next CLK rising edge, when the logic reads them (DR-3) (dout_hold) | <= 0 |  | 0 | 2 | 1 | -2 | no | whole circuit, extracted slice, bench adc |
+| least time from a slice's last decision crossing to its own latch strobe, level conversions (DR-7) (strobe_margin) | >= 0 | ns | -46.28 | -95.96 | -37.59 | -96 | no | whole circuit, extracted slice, bench adc |
+| codes that change between DONE and the next CLK rising edge, when the logic reads them (DR-3) (dout_hold) | <= 0 |  | 0 | 0 | 0 | 0 | yes | whole circuit, extracted slice, bench adc |
 | least vds - vdsat of the comparator's starving devices at the autozero point (DR-5) (starve_margin) | >= 0 | mV | 433.4 | 514.6 | 366.6 | 367 | yes | schematic stage, extracted slice's operating point, bench azloop |
 | worst on-resistance of the sampler, network and ladder switches at 0, 0.5 and 1.0 V (DR-4) (switch_ron) | <= 5 | kOhm | 1.548 | 3.635 | 1.22 | 1.36 | yes | schematic, bench switches |
 | worst ladder tap error against VREF x m/64 over mismatch samples (DR-10) (ladder_taps) | <= 1 | mV | 0.08393 to 0.3618 (20 seeds) |  |  | 0.638 | yes | schematic, bench ladder |
-| input-referred trim step of the LSB comparator, at least 1.5 mV (DR-8) (trim_step) | 1.5 to 2.5 | mV | 1.777 | 1.919 | 1.606 | 0.106 | yes | extracted slice, bench offset |
-| least trim step over codes 0..7, 7..8 and 8..15 of the LSB comparator: no bunched codes where node x clamps (DR-8) (trim_even_min) | >= 1.5 | mV | 1.768 | 1.911 | 1.589 | 0.0893 | yes | extracted slice, bench offset |
-| largest trim step over codes 0..7, 7..8 and 8..15 of the LSB comparator (DR-8) (trim_even_max) | <= 2.5 | mV | 1.844 | 1.969 | 1.656 | 0.531 | yes | extracted slice, bench offset |
+| input-referred trim step of the LSB comparator, at least 1.5 mV (DR-8) (trim_step) | 1.5 to 2.5 | mV | 1.778 | 1.919 | 1.607 | 0.107 | yes | extracted slice, bench offset |
+| least trim step over codes 0..7, 7..8 and 8..15 of the LSB comparator: no bunched codes where node x clamps (DR-8) (trim_even_min) | >= 1.5 | mV | 1.77 | 1.912 | 1.582 | 0.0821 | yes | extracted slice, bench offset |
+| largest trim step over codes 0..7, 7..8 and 8..15 of the LSB comparator (DR-8) (trim_even_max) | <= 2.5 | mV | 1.85 | 1.981 | 1.663 | 0.519 | yes | extracted slice, bench offset |
 | 16 DC code-centre inputs after calibration: every code exact, as the error budget of one threshold promises (codes_exact) | <= 0 | LSB | 1 | 1 | 1 | -1 | no | whole circuit, extracted slice, bench adc |
 | LSB-slice toggle shift near VREF/64 and 63 VREF/64, higher groups parked and stepped as in the converter against static groups (DR-17) (top_shift) | -1 to 1 | mV | -1.484 | -1.141 | -1.547 | -0.547 | no | extracted slice, bench topplate |
 | least top-plate voltage of the LSB slice from CNV to its strobe, groups as in the converter, inputs 0 V to VREF (DR-17) (top_floor) | >= 0 | V | 0.5566 | 0.5995 | 0.5217 | 0.522 | yes | extracted slice, bench topplate |
@@ -153,7 +153,7 @@ extracted by Magic").
 | output words that change between DONE and reads 1 ns before, 2 ns after and 1 ns past the masters' opening after the next CLK rising edge, 64 codes with 0 and 100 fF added on CNV and on STB (DR-18) (latch_hold) | <= 0 |  | 0 | 0 | 0 | 0 | yes | schematic, bench latch_hold |
 | least time from an output flip-flop's slave closing to its master opening as STB falls, 64 codes and four loads (DR-18) (latch_hold_margin) | >= 1 | ns | 2.391 | 2.917 | 2.033 | 1.03 | yes | schematic, bench latch_hold |
 
-Figures from CI run of 2026-12-24, commit 9f05f4a. Sampled rows give their range over the seeds; the margin is the least distance to the limit, negative where it is missed. The logic and flow rows have no process corner and stand in the tt column.
+Figures from CI run of 2026-12-25, commit a982dca. Sampled rows give their range over the seeds; the margin is the least distance to the limit, negative where it is missed. The logic and flow rows have no process corner and stand in the tt column.
 <!-- end of table -->
 
 The model rows take their parameters from block runs at the same corner: the group ratios of
