@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test unit rtl tables layout signoff pending clean crossings datasheet convergence
+.PHONY: all test unit rtl tables layout signoff pending clean crossings datasheet convergence drive
 
 all: rtl
 
@@ -82,3 +82,11 @@ datasheet:
 
 clean:
 	rm -rf build
+
+# The slice deck's stand-in drive against the timing block and the six slices themselves, at tt,
+# outside CI (about 40 minutes, at most two ngspice at a time): build/drive/run.txt, the figures
+# in build/drive/run/spec/drive/tt/command.log
+drive: layout
+	@rm -rf build/drive && mkdir -p build/drive
+	@signoff sim benches/drive.toml drive --corner tt --out build/drive/run > build/drive/run.txt 2>&1; \
+	status=$$?; cat build/drive/run.txt build/drive/run/spec/drive/tt/command.log; exit $$status

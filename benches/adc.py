@@ -12,6 +12,7 @@ any of them moves after CAL_DONE.
 """
 
 import os
+import re
 import subprocess
 import sys
 import time as clock
@@ -158,6 +159,27 @@ def write_data(names, path):
     return "set wr_singlescale\nset wr_vecnames\nwrdata %s %s" % (path, " ".join(names))
 
 
+def slice_nets_missing(netlist, names):
+    """The slice's inner nets among the saved traces (v(xdut.xsK.NET)) that the slice's netlist
+    doesn't name. An extracted slice whose layout and schematic differ has its nets named by
+    place, and ngspice would find no DR only when the record is written, at the run's end."""
+    wanted = sorted({match.group(1) for match in (re.fullmatch(r"v\(xdut\.xs\d+\.(\w+)\)", name) for name in names)
+                     if match})
+    nets, inside = set(), False
+    for line in re.sub(r"\n\s*\+", " ", netlist.lower()).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "slice"
+            nets.update(words[2:] if inside else [])
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xmrcd":
+            nets.update(word for word in words[1:] if "=" not in word)
+    return [net for net in wanted if net not in nets]
+
+
 # ---- the transient ----
 
 class Transient:
@@ -165,6 +187,11 @@ class Transient:
     runs on to the last level's read."""
 
     def __init__(self, folder, env, levels, reltol=RELTOL):
+        with open(env["SIGNOFF_NETLIST"]) as handle:
+            missing = slice_nets_missing(handle.read(), adc_figures.vectors())
+        if missing:
+            raise measure.MeasureError("the slice's netlist names no %s (layout and schematic apart?)"
+                                       % " ".join(missing))
         self.folder = folder
         self.vdd = float(env["SIGNOFF_VDD"])
         self.samples = calibration_samples(len(levels))
@@ -278,7 +305,8 @@ def main():
     try:
         time, wave = measure.read_wrdata(os.path.join(folder, "waves.txt"), adc_figures.vectors())
         cal = adc_figures.calibration(time, wave, vdd)
-        found.update(adc_figures.figures(time, wave, vdd, vref, levels, run.samples))
+        level_found, table = adc_figures.figures_and_table(time, wave, vdd, vref, levels, run.samples)
+        found.update(level_found)
         found["logic_moves_after_cal_done"] = adc_figures.logic_moves(time, wave, vdd, cal["cal_done"])
         if found["logic_moves_after_cal_done"]:
             raise measure.MeasureError("%d of the logic's outputs moved after CAL_DONE"
@@ -297,6 +325,8 @@ def main():
     found["reltol"] = reltol
     for name, value in found.items():
         print("%s = %s" % (name, ("%.6g" % value) if isinstance(value, float) else value))
+    for line in table:
+        print(line)
     print("note: model codes that differ from the transistors' (level: transistor/model): %s"
           % adc_figures.differing(levels, found, codes))
 

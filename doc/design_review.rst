@@ -5,7 +5,8 @@ The plan was reviewed twice before circuits existed, by readers who had no part 
 the requirements and the plan. The first round found DR-1 to DR-10, the second DR-11 to DR-13. The hold that replaced
 re-resolution in the slices (DR-11) changed the architecture, and its own review found DR-14 to DR-16. A review of the
 first whole circuit, by reading its netlists and benches with three short slice transients, found DR-17 to DR-20.
-A review of the drawn slice, the model and the logic found DR-21 to DR-25; the table holds DR-23, whose fix is made.
+A review of the drawn slice, the model and the logic found DR-21 to DR-25, all held in the table; DR-23's fix is made,
+the others are open.
 A review of the whole-converter bench split into three transients found DR-26 to DR-29, all held in the table.
 Each fix is in the design. The second table below gives the state of each finding now, with the run that shows it.
 
@@ -118,12 +119,32 @@ Each fix is in the design. The second table below gives the state of each findin
      - Medium
      - The specification's row stays as it is; the offset bench runs the slice at the corner's own tap times and prints the residual in operating conditions (groups parked and stepped, near VREF/64 and 63 VREF/64) beside it, for the model to take.
      - offset: residual_op_low_mv, residual_op_high_mv and residual_op_mv beside residual_mv.
+   * - DR-21
+     - The last higher group's step lands in stage 2's hold loop just before release: while held, the first stage sits up to 0.44 V off its trip point and sinks its whole current into the clamp, so O1 waits at a level that follows the top plate; the step 0.4 ns after REL moves O1 by 54 mV, which XCC1 carries onto in2 with 5.7 ns left before HOLD falls. Slice 2 toggles 10 mV (tt) to 18.6 mV (ss_cold) low with D1 = 0 on the extracted slice; the trim search, with the groups static, cannot see it.
+     - High
+     - Keep O1 independent of the top plate while held, so that the restart is the same in calibration and conversion. Seven designs were drawn (failures log); none is in the slice yet, because each exposed DR-22 on the extracted slice.
+     - release (rows release_shift, release_time); model; codes_exact; top_shift.
+   * - DR-22
+     - A negative strobe margin is a wrong 1 hidden by its lateness: DR rests low, so a comparator still resolving at its strobe has latched 0 and turns to 1 later; the latched bit then depends on time. Slice 6's window ended at STB, about 3 ns after STB6.
+     - High
+     - The adc bench prints, for each level conversion and slice, the margin, the latched bit and DR's final level, and every slice's window ends where DR is cleared (EN-off or CNV's fall). The replica line is not changed yet.
+     - adc (row strobe_margin and the per-decision lines).
    * - DR-23
      - The model counted lateness twice: its offsets are toggle points read at each slice's own strobe, so they already hold a late decision, and a late rule on top (a decision later than the slice's window reads 0) moved every threshold a further 5.3 mV at tt (delay_ref 31.3 ns, windows 35.8 ns). With slice 2's offset of -10 mV the model converted the code-15 centre to 15 where the transistors give 16. It also interpolated the step error on the share of the higher groups that step, while the error follows the last group to step before release, that of D_(k-1). And it counted the network's ratio error twice: the toggles are read on the nominal network, so each already held that network's threshold error at its condition (0 to -1.86 mV at tt), and the model added VREF sum_j G_j r_j with the worst seed's ratios on top; the MSB took the seed's whole r1 error (-2.59 mV), which its own trim search, on its own network, takes out.
      - Medium
      - The model takes the strobe-read toggles without a late rule; delay_ref and each slice's window give a printed decision slack, avail_k - delay_ref. Below the MSB each slice has two offsets keyed on D_(k-1), whatever group it drives: off_k read with D_(k-1) = 0 and the other higher bits 1, off_k_high with every higher bit 1. One unseeded group-ratio run goes with the seeds' runs; each offset is its toggle less the nominal network's threshold error at the toggle's own condition (VREF sum_j G_j r_nom_j less the ideal tap) and less VREF (r_k - r_nom_k), the change of the slice's own group error that its trim search, run with its own group at VREF and the higher groups at VSS, takes out on the seed's network. The MSB's threshold then carries none of its network's r1 error.
      - tests/test_model.py: StrobeReadToggles (parameters built from toggles read at the strobe give back each toggle point for both values of D_(k-1)), KeyedOffset, Slack, NominalRatiosCountedOnce (with the nominal ratios in use the thresholds at the toggles' conditions are the toggles as measured); tests/test_model_params.py: RatioCountedOnce; model bench at tt (rows sndr, dnl_stretch), which prints decision_slack1_ns to decision_slack6_ns and each toggle with its ratio correction.
 
+   * - DR-24
+     - The slice benches missed the converter's worst release: slice_delay stepped the MSB group 85 ns before REL, and a 0 decision was timed as the last time DR was high, which in a correct 0 never happens, so the 0s read negative times. The slice deck replays the timing block's edges from PWL sources and drives the higher groups from a behavioural source through a kit buffer.
+     - Medium
+     - slice_delay also runs slice 2 held with group 1 stepping from VREF to VSS 0.4 ns after REL, half an LSB either side of its tap, times a 0 until the third stage has fallen below its trip level by as much as a 1 rises above it before DR turns, and takes the worst run. The drive bench (make drive) compares the slice deck's stand-in with the timing block and the six slices themselves at tt.
+     - slice_delay (row slice_delay in signoff/slice.toml); make drive.
+   * - DR-25
+     - The drawn comparator resolves about four times more slowly than its schematic, mostly through the wiring on O1 (28.2 fF) and in2 (13.9 fF), and multiplies DR-21; even with static groups its toggle moves 5 mV with the strobe 30 ns later.
+     - High
+     - Draw O1 and in2 short. Drawn with the designs of DR-21 (failures log): O1 at 9.3 fF and in2 at 15.7 fF on the lowest tracks, twice the current in every stage; the move stayed at -3.3 to -5.4 mV.
+     - release (row late_strobe, and O1's and in2's wiring printed from the extraction).
    * - DR-26
      - The adc bench ran the calibration and six levels in one transient and the other ten in two transients of their own, with the logic's outputs held as DC, so ten levels were converted with no calibration logic in their transient (the specification's first row says "after calibration in the same transient"), and a slip that raised CAL or a TAP some ten clocks after CAL_DONE would have passed. It saved little: 53 to 55 minutes a corner against 43 to 46 for one transient.
      - High
@@ -215,9 +236,21 @@ schematic; three figures are tt / ss_cold / ff_hot.
    * - DR-20
      - offset: residual_op_mv beside residual_mv
      - Printed: -2.74 to -0.20 mV (ss_cold) and -2.29 to -0.60 mV (ff_hot) over 20 seeds, against a calibration-condition residual of -0.96 to 0.79 mV. With the offset bench's predicted brackets (commit a982dca) one figure of this kind moved by more than the bisection's 0.08 mV: residual_op_low_mv of ff_hot seed 1 read -0.60, -0.82 and -0.70 mV with three orders of conversions in the session (signoff sim of 2026-12-25), a decision near the toggle point latching 0 in one order and 1 at a lower input in another; the cause is not known, no row reads the figure, and the calibration-condition residual of the same runs agreed within 0.08 mV. The model bench measures every slice in operating conditions at both ends of its range and takes both: slice 2 toggles up to 17.8 mV low (ss_cold) when the higher groups step, which explains code 15 reading 16 (failures log); model SNDR 37.1 / 36.4 / 37.2 dB.
+   * - DR-21
+     - release (rows release_shift, release_time), extracted slice
+     - Open. The release bench reproduces the review's probe on the committed slice at tt (signoff sim of 2026-12-26): stepped against static, slices 2 to 6 toggle -10.11 / -7.80 / -5.20 / -3.17 / -1.48 mV (the probe's -10.09 / -7.82 / -5.22 / -3.22 / -1.47 mV), and the correct 0 half an LSB under the tap comes 6.6 to 51.3 ns later. Of the seven designs drawn, the best on the schematic (O1 and the first stage's output held at the stage's own trip level) met both rows at tt, within 0.39 mV and 0.36 ns; drawn, it left the comparator still deciding at its strobe, the trims at codes 0 and 1 (failures log, branch wip/hold-at-source).
+   * - DR-22
+     - adc: the per-decision lines and row strobe_margin
+     - Printed. At tt on the committed slice (adc, signoff sim of 2026-12-26, trims 7,7,6,7,7,7, strobe_margin_ns -46.3) the two wrong codes are the other way round from the review's reading: code 7 reads 8 because slice 3's DR rose 2.4 ns before its strobe and fell 46 ns after it, and code 15 reads 16 because slice 2's rose 2.6 ns before and fell 41 ns after, so a 1 was latched early and the slice turned to its right 0 later; code 33's slice 5 latched 0 and pulsed 6.6 to 24.4 ns after its strobe. Slices 1, 4 and 6 keep positive margins (slice 6 at least 6.8 ns with its window now ending at EN-off). The replica line is not changed, so the row stays listed.
    * - DR-23
      - model (rows sndr, dnl_stretch); tests/test_model.py, tests/test_model_params.py
      - Fixed in the model. At tt only, from the model on block runs of the extracted slice (model bench, signoff sim of 2026-12-25 at 09:18 UTC, worst seed 7 of 20): SNDR 36.59 dB, DNL 0.73 LSB, INL 0.63 LSB with the ratio error counted once, against 36.46 / 0.73 / 0.66 with it counted twice (09:00 UTC) and 37.12 / 0.64 / 0.51 with the late rule and the interpolation as well (08:50 UTC), same netlist; decision slack 4.42 to 5.64 ns; MSB offset +2.62 mV after its trim, its threshold VREF/2 + 0.03 mV; the code-15 centre converts to 16, as in the transistors. ss_cold, ff_hot and the adc bench's row agree not rerun.
+   * - DR-24
+     - slice_delay (signoff/slice.toml); make drive
+     - slice_delay with the worst release and the 0s timed: 64.4 / 83.0 / 75.2 ns at tt / ss_cold / ff_hot on the extracted slice (signoff run signoff/slice.toml of 2026-12-26), against 35 (listed); the 1s alone 31.3 / 34.9 / 29.0 ns. make drive at tt on the committed slice (signoff sim of 2026-12-26, 36 minutes): the stand-in's toggle points lie 0.73 mV (slice 2, D1 = 0) and 1.05 mV (slice 6) above those with the timing block and the six slices themselves, against 0.2 mV; decision times at half an LSB about the tap within 0.99 ns; slice 1's DF fall to slice 2's HOLD fall 7.41 ns in the stand-in against 6.60 ns, and the replayed strobes 1.8 to 3.9 ns late. Slice 6's gap follows the replayed edges; slice 2's is not traced. slice_bench_drive stays listed.
+   * - DR-25
+     - release (row late_strobe; O1's and in2's wiring printed)
+     - Open: -4.39 to -5.48 mV at tt on the committed slice, O1 28.24 fF and in2 13.92 fF of wiring (2.43 and 1.17 fF of it to HOLD and HOLDB on O1). Drawn short (9.3 and 15.7 fF) with twice the current in every stage, -3.3 to -5.4 mV (failures log).
    * - DR-26
      - adc at every corner: logic_moves_after_cal_done; logic bench
      - Fixed: one transient a corner, the logic co-simulated from reset to the last level's read; at tt (signoff sim of 2026-12-25, commit a982dca) 48,106 accepted points in 39 minutes with three other runs on the machine, no output of the logic moved after CAL_DONE, trims 7,7,6,7,7,7, codes and latency as the review's single transient. The logic bench watches 24 clocks after cal_done (9,289 checks, failures 0). In CI (2026-12-25, commit a982dca) the same at every corner: no output of the logic moved after CAL_DONE, 48,106 / 49,454 / 47,991 points, 52.6 / 55.1 / 52.4 minutes a corner (36 to 38 of them up to CAL_DONE), trims 7,7,6,7,7,7 / 5,5,5,5,5,6 / 9,8,8,8,8,8.

@@ -20,7 +20,8 @@ def vectors():
     names += ["v(dout%d)" % bit for bit in range(BITS)]
     names += ["v(xdut.xs%d.dr)" % k for k in range(1, SLICES + 1)]
     names += ["v(xdut.stb%d)" % k for k in range(1, SLICES + 1)]
-    names += ["v(xdut.stb)"]
+    names += ["v(xdut.stb)", "v(xdut.en)", "v(xdut.cnv)"]
+    names += ["v(xdut.dl%d)" % k for k in range(1, SLICES + 1)]
     names += ["v(t%d_%d)" % (k, b) for k in range(1, SLICES + 1) for b in range(TRIM_BITS)]
     names += ["i(vdd)", "i(vrefs)"]
     return names
@@ -131,10 +132,15 @@ def level_figures(time, wave, vdd, vref, levels, sample_times, read_delay=READ_D
     must come before the next output strobe (STB rising), the first thing that may change DOUT.
     The level's code is the one read before the edge. Its period runs from the CLK rising edge
     before its sampling edge to the one after it; power is averaged over that period and the
-    supply current over its CLK-high part. Returns one dict a level, in the given order.
+    supply current over its CLK-high part. Each slice's decision is judged from the sampling edge
+    to the first edge that clears DR (measure.window_end), and listed under "slices". Returns one
+    dict a level, in the given order.
     """
     if len(levels) != len(sample_times):
         raise MeasureError("one sampling edge per level")
+    missing = [name for name in vectors() if name.startswith("v(") and name not in wave]
+    if missing:
+        raise MeasureError("the record has no %s" % " ".join(missing))
     half = vdd / 2
     clk = wave["v(clk)"]
     bits = [wave["v(dout%d)" % bit] for bit in range(BITS)]
@@ -144,6 +150,8 @@ def level_figures(time, wave, vdd, vref, levels, sample_times, read_delay=READ_D
     output_strobes = measure.crossings(time, wave["v(xdut.stb)"], half, "rise")
     decisions = [wave["v(xdut.xs%d.dr)" % k] for k in range(1, SLICES + 1)]
     strobes = [wave["v(xdut.stb%d)" % k] for k in range(1, SLICES + 1)]
+    latches = [wave["v(xdut.dl%d)" % k] for k in range(1, SLICES + 1)]
+    en, cnv = wave["v(xdut.en)"], wave["v(xdut.cnv)"]
     supply = -wave["i(vdd)"]
     reference = -wave["i(vrefs)"]
     found = []
@@ -172,14 +180,18 @@ def level_figures(time, wave, vdd, vref, levels, sample_times, read_delay=READ_D
         inside = output_strobes[(output_strobes > fall) & (output_strobes <= done)]
         if not len(inside):
             raise MeasureError("no output strobe between the sampling edge at %.4g s and DONE" % fall)
-        margin, ripple = measure.strobe_margin(time, decisions, strobes, vdd, [(fall, float(inside[0]))])
+        end = measure.window_end(time, en, cnv, vdd, fall)
+        if end > edge:
+            raise MeasureError("the decision window after %.6g s runs past the next CLK rising edge" % fall)
+        slices = measure.slice_decisions(time, decisions, strobes, latches, vdd, fall, end)
+        margin, ripple = measure.strobe_margin(time, decisions, strobes, vdd, [(fall, end)])
         at_done = measure.code_at(time, bits, done + read_delay, vdd)
         at_read = measure.code_at(time, bits, edge - read_before, vdd)
         after_edge = measure.code_at(time, bits, edge + read_after, vdd)
         found.append({
             "code": code, "expected": expected, "fall": fall, "done": done, "edge": edge,
             "at_done": at_done, "at_read": at_read, "after_edge": after_edge,
-            "latency": done - fall, "margin": margin, "ripple": ripple,
+            "latency": done - fall, "margin": margin, "ripple": ripple, "end": end, "slices": slices,
             "power": measure.average_power(time, supply, vdd, start, edge),
             "vref_power": measure.average_power(time, reference, vref, start, edge),
             "track": measure.average_power(time, supply, 1.0, start, fall),
@@ -268,16 +280,48 @@ def combine(time, wave, cal, ordered, vdd, levels):
         if np.isfinite(r["margin"]):
             found["margin_%s_ns" % name] = r["margin"] * 1e9
         found["power_%s_uw" % name] = r["power"] * 1e6
+    # each slice's least margin over the levels, and how many decisions came after their strobe
+    for k in range(1, SLICES + 1):
+        margins = [r["slices"][k - 1]["margin"] for r in ordered if r["slices"][k - 1]["margin"] is not None]
+        if margins:
+            found["margin_s%d_ns" % k] = min(margins) * 1e9
+    found["late_decisions"] = sum(s["margin"] is not None and s["margin"] < 0
+                                  for r in ordered for s in r["slices"])
+    # the slices' latches against the word read (slice 1 is DOUT5)
+    found["latch_word_errors"] = sum(sum(s["bit"] << (SLICES - k) for k, s in enumerate(r["slices"], 1)) != r["at_read"]
+                                     for r in ordered)
     return found
 
 
-def figures(time, wave, vdd, vref, levels, sample_times, **reads):
-    """All the figures of one record that holds both the calibration and every level."""
+def decision_table(ordered):
+    """Lines for the log, one a conversion: each slice's strobe margin in ns ('-' where DR doesn't
+    cross in the window), its latched bit and DR at the window's end in volts. No line holds '=',
+    so none reads as a figure."""
+    lines = ["note: decisions a level, slices 1 to 6: margin ns (strobe - last DR crossing, '-' for none),"
+             " latched bit, DR V at the window's end (EN-off or CNV fall less %.3g ns)" % (measure.CLEAR_GUARD * 1e9)]
+    for r in ordered:
+        cells = []
+        for k, s in enumerate(r["slices"], 1):
+            margin = "-" if s["margin"] is None else "%+.1f" % (s["margin"] * 1e9)
+            late = "*" if s["margin"] is not None and s["margin"] < 0 else " "
+            cells.append("s%d %6s%s %d %.2f" % (k, margin, late, s["bit"], s["dr"]))
+        lines.append("note: code %02d read %02d | %s" % (r["code"], r["at_read"], " | ".join(cells)))
+    return lines
+
+
+def figures_and_table(time, wave, vdd, vref, levels, sample_times, **reads):
+    """All the figures of one record that holds both the calibration and every level, and the
+    decision table's lines."""
     cal = calibration(time, wave, vdd)
     if cal["cal_done"] > sample_times[0] - 0.5e-6:
         raise MeasureError("calibration still running at the first level (CAL_DONE at %.3g s)" % cal["cal_done"])
     results = level_figures(time, wave, vdd, vref, levels, sample_times, **reads)
-    return combine(time, wave, cal, results, vdd, levels)
+    return combine(time, wave, cal, results, vdd, levels), decision_table(results)
+
+
+def figures(time, wave, vdd, vref, levels, sample_times, **reads):
+    """All the figures of one record that holds both the calibration and every level."""
+    return figures_and_table(time, wave, vdd, vref, levels, sample_times, **reads)[0]
 
 
 def model_agreement(levels, found, model_codes):

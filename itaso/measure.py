@@ -130,12 +130,60 @@ def last_crossing(time, value, level, start, stop):
     return float(inside.max()) if len(inside) else None
 
 
+# DR is o3 AND CNV: EN-off pulls o3 low (ENB leads EN by one inverter) and CNV falling clears the
+# gate, so a slice's window ends ahead of whichever comes first
+CLEAR_LEVEL = 0.9
+CLEAR_GUARD = 1e-9
+
+
+def window_end(time, en, cnv, vdd, fall, level=CLEAR_LEVEL, guard=CLEAR_GUARD):
+    """End of a conversion's decision window: the first fall of EN or CNV below level x VDD after
+    the sampling edge, whichever comes first, less guard."""
+    edges = []
+    for trace in (en, cnv):
+        falls = crossings(time, trace, level * vdd, "fall")
+        falls = falls[falls > fall]
+        if len(falls):
+            edges.append(float(falls[0]))
+    if not edges:
+        raise MeasureError("neither EN nor CNV falls after the sampling edge at %.4g s" % fall)
+    end = min(edges) - guard
+    if not end > fall:
+        raise MeasureError("the window after the sampling edge at %.4g s is empty" % fall)
+    return end
+
+
+def slice_decisions(time, decisions, strobes, latches, vdd, fall, end):
+    """Each slice's decision in one conversion, whose window runs from the sampling edge to end.
+
+    decisions[k], strobes[k] and latches[k] are slice k's DR, its latch strobe and its latched
+    output (DL, which follows the latch while CNV is high). Returns one dict a slice: strobe
+    (its rising crossing), last (DR's last crossing in the window, or None), margin (strobe -
+    last, None without a crossing), bit (the latch at end) and dr (DR's voltage at end).
+    """
+    if not decisions or not len(decisions) == len(strobes) == len(latches):
+        raise MeasureError("decisions, strobes and latches must pair up")
+    half = vdd / 2
+    found = []
+    for decision, strobe, latch in zip(decisions, strobes, latches):
+        rising = crossings(time, strobe, half, "rise")
+        rising = rising[(rising > fall) & (rising < end)]
+        if not len(rising):
+            raise MeasureError("no strobe between the sampling edge at %.4g s and the window's end" % fall)
+        edge = float(rising[0])
+        last = last_crossing(time, decision, half, fall, end)
+        found.append({"strobe": edge, "last": last, "margin": None if last is None else edge - last,
+                      "bit": logic_level(value_at(time, latch, end), vdd),
+                      "dr": value_at(time, decision, end)})
+    return found
+
+
 def strobe_margin(time, decisions, strobes, vdd, windows):
     """Least time from a slice's last decision crossing to its own strobe, over conversions.
 
     decisions[k] and strobes[k] are slice k's raw decision and its latch strobe; windows holds
-    (sampling edge, end) for each conversion, where end is the output strobe, before EN-off
-    clears the comparators. The last crossing is sought up to the end, so a decision that moves
+    (sampling edge, end) for each conversion, where end comes before the first edge that clears
+    the decision (window_end). The last crossing is sought up to the end, so a decision that moves
     after its strobe gives a negative margin. A slice whose decision doesn't move in a conversion
     sets no bound there. Returns (margin, ripple), where ripple is the latest decision crossing
     after a sampling edge.
@@ -147,14 +195,14 @@ def strobe_margin(time, decisions, strobes, vdd, windows):
     half = vdd / 2
     margin = math.inf
     ripple = 0.0
-    for fall, done in windows:
+    for fall, end in windows:
         for decision, strobe in zip(decisions, strobes):
             rising = crossings(time, strobe, half, "rise")
-            rising = rising[(rising > fall) & (rising < done)]
+            rising = rising[(rising > fall) & (rising < end)]
             if not len(rising):
                 raise MeasureError("no strobe between the sampling edge at %.4g s and the window's end" % fall)
             edge = float(rising[0])
-            last = last_crossing(time, decision, half, fall, done)
+            last = last_crossing(time, decision, half, fall, end)
             if last is not None:
                 margin = min(margin, edge - last)
                 ripple = max(ripple, last - fall)

@@ -13,13 +13,14 @@ import os
 
 from itaso import offset_search as search
 from itaso.measure import MeasureError
-from itaso.session import Ngspice
+from itaso.session import Ngspice, SessionError
 
 SLICES = 6
 TRIM_BITS = 4
 CLK_FALL_NS = 20.0
 EDGE_NS = 1.0
 READ_AFTER_STROBE_NS = 10.0
+TIMED_AFTER_STROBE_NS = 150.0
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
@@ -242,6 +243,7 @@ class SliceBench:
         self.applied = {}
         self.runs = 0
         self.top = []
+        self.strobe_delay_ns = 0.0
 
     def close(self):
         self.timing.close()
@@ -288,24 +290,73 @@ class SliceBench:
         self.vdd, self.temp = vdd, temp
         self.applied = {}
 
-    def decide(self, vin):
-        """One conversion at vin (V); True for D = 1. Keeps the top plate's extremes."""
+    def set_strobe_delay(self, ns):
+        """Move this slice's own strobe ns later than the timing block's tap (0: the tap)."""
+        if not ns >= 0:
+            raise ValueError("strobe delay %r ns" % ns)
+        name = "stb%d" % self.k
+        self.session.run("alterparam t_%s=%.4gn\nreset" % (name, CLK_FALL_NS + self.edges[name] + ns))
+        self.strobe_delay_ns = ns
+        self.applied = {}
+
+    def decide(self, vin, want=None):
+        """One conversion at vin (V); True for D = 1. Keeps the top plate's extremes.
+
+        want (True or False): also return the decision time (ns from the release) for that
+        decision, the last time the slice sat on the other side, as the slice_delay deck takes
+        it (DR under VDD/2 for a 1; DR over VDD/2 or the third stage over VDD/4 for a 0), sought
+        up to TIMED_AFTER_STROBE_NS past the strobe, so that a late decision is timed too. A
+        slice still on the other side then gives the whole span, and a third value False.
+        """
         self._apply()
         if not self.runs:
             self.session.run("option temp=%g" % self.temp)
+        timed = want is not None
         start = CLK_FALL_NS + self.edges["cnv"]
-        end = CLK_FALL_NS + self.edges["stb%d" % self.k]
+        end = CLK_FALL_NS + self.edges["stb%d" % self.k] + self.strobe_delay_ns
         read = end + READ_AFTER_STROBE_NS
-        text = self.session.run(
-            "alter @vin[dc] = %.9g\ntran 0.5n %gn\nmeas tran dlv find v(dl) at=%gn\n"
-            "meas tran topmin min v(xs.top) from=%gn to=%gn\nmeas tran topmax max v(xs.top) from=%gn to=%gn"
-            % (vin, read + 5, read, start, end, start, end))
+        stop = end + TIMED_AFTER_STROBE_NS if timed else read + 5
+        half, quarter = self.vdd / 2, self.vdd / 4
+        commands = ("alter @vin[dc] = %.9g\ntran 0.5n %gn\nmeas tran dlv find v(dl) at=%gn\n"
+                    "meas tran topmin min v(xs.top) from=%gn to=%gn\nmeas tran topmax max v(xs.top) from=%gn to=%gn"
+                    % (vin, stop, read, start, end, start, end))
+        if timed:
+            release = CLK_FALL_NS + self.edges[release_of(self.k)]
+            commands += ("\nmeas tran trel when v(rel)=%g rise=1\nmeas tran drend find v(xs.dr) at=%gn\n"
+                         "meas tran o3end find v(xs.o3) at=%gn" % (half, stop - 1, stop - 1))
+        text = self.session.run(commands)
         self.runs += 1
         level = search.read_value(text, "dlv")
         self.top.append((search.read_value(text, "topmin"), search.read_value(text, "topmax")))
         if self.vdd * 0.2 < level < self.vdd * 0.8:
             raise search.SearchError("DL undecided at %.4f V (slice %d, vin %.6f V)" % (level, self.k, vin))
-        return level > self.vdd / 2
+        bit = level > half
+        if not timed:
+            return bit
+        released = search.read_value(text, "trel") * 1e9
+        if abs(released - release) > 5:
+            raise MeasureError("slice %d released at %.2f ns, its tap at %.2f ns" % (self.k, released, release))
+        dr_end, o3_end = search.read_value(text, "drend"), search.read_value(text, "o3end")
+        if want:
+            settled = dr_end > half
+            crossings = [("xs.dr", half, "rise")]
+        else:
+            settled = dr_end < half and o3_end < quarter
+            crossings = [("xs.dr", half, "fall"), ("xs.o3", quarter, "fall")]
+        if not settled:
+            return bit, stop - released, False
+        times = []
+        for node, threshold, edge in crossings:
+            try:
+                found = self.session.run("meas tran tdec when v(%s)=%g %s=last from=%gn to=%gn"
+                                         % (node, threshold, edge, released, stop))
+                times.append(search.read_value(found, "tdec") * 1e9)
+            except (search.SearchError, SessionError):
+                pass
+        if not times:
+            raise MeasureError("slice %d settled at %d with no crossing after its release (vin %.6f V)"
+                               % (self.k, want, vin))
+        return bit, max(times) - released, True
 
     def toggle(self, nominal, guess_mv, bracket_mv, tolerance_mv):
         """Input (mV from nominal) at which D turns from 0 to 1."""

@@ -74,5 +74,27 @@ class DeckTest(unittest.TestCase):
             self.assertIn("v(%s)" % net, saved)
 
 
+class SliceNetsTest(unittest.TestCase):
+    SAVED = ["v(clk)", "v(xdut.en)", "v(xdut.xs1.dr)", "v(xdut.xs6.dr)", "v(xdut.dl6)"]
+
+    def test_named_dr(self):
+        netlist = (".subckt slice VDD VSS CNV DL\nX1 dr nd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                   ".ends\n")
+        self.assertEqual(adc.slice_nets_missing(netlist, self.SAVED), [])
+
+    def test_net_on_a_continuation_line(self):
+        netlist = ".SUBCKT slice VDD VSS\nX1 nd a\n+ DR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n"
+        self.assertEqual(adc.slice_nets_missing(netlist, self.SAVED), [])
+
+    def test_nets_named_by_place(self):
+        # an extraction that doesn't match the schematic names its inner nets by place
+        netlist = (".subckt slice VDD VSS CNV DL\nX1 net_12_34_56_78 nd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42\n"
+                   ".ends\n.subckt other dr\n.ends\n")
+        self.assertEqual(adc.slice_nets_missing(netlist, self.SAVED), ["dr"])
+
+    def test_saved_list_is_checked(self):
+        self.assertEqual(adc.slice_nets_missing(".subckt slice a\n.ends\n", adc.adc_figures.vectors()), ["dr"])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -4,7 +4,7 @@ import unittest
 
 import numpy as np
 
-from itaso import adc_figures
+from itaso import adc_figures, measure
 from itaso.measure import MeasureError
 
 VDD = 1.8
@@ -36,10 +36,19 @@ class SyntheticRun:
             latency = latencies[level] if 0 <= level < len(codes) else cal_latency
             done_window = (t >= fall + latency) & (t < (index + 1) * PERIOD)
             wave["v(done)"][done_window] = VDD
+            # EN from the CLK rising edge to just after DONE, CNV from 17 ns after the sampling
+            # edge to the next CLK rising edge
+            wave["v(xdut.en)"][(t >= index * PERIOD) & (t < fall + latency + 1e-9)] = VDD
+            held = (t >= fall + 17e-9) & (t < (index + 1) * PERIOD)
+            wave["v(xdut.cnv)"][held] = VDD
+            word = codes[level] if 0 <= level < len(codes) else 63
             for k in range(1, 7):
                 wave["v(xdut.stb%d)" % k][(t >= fall + 30e-9 * k) & (t < (index + 1) * PERIOD)] = VDD
-                # each decision rises 10 ns before its strobe
+                if not word >> (6 - k) & 1:
+                    continue
+                # each 1 rises 10 ns before its strobe; EN-off clears it
                 wave["v(xdut.xs%d.dr)" % k][(t >= fall + 30e-9 * k - 10e-9) & (t < fall + latency + 1e-9)] = VDD
+                wave["v(xdut.dl%d)" % k][held & (t >= fall + 30e-9 * k)] = VDD
             # output strobe after the last tap; EN-off clears the decisions just after DONE
             wave["v(xdut.stb)"][(t >= fall + 200e-9) & (t < (index + 1) * PERIOD)] = VDD
             if 0 <= level < len(codes):
@@ -77,6 +86,9 @@ class FiguresTest(unittest.TestCase):
         self.assertAlmostEqual(found["vref_uw"], 0.5, delta=0.01)
         self.assertEqual([found["trim%d" % k] for k in range(1, 7)], [7, 8, 9, 10, 11, 12])
         self.assertEqual(found["dout_hold_errors"], 0)
+        for code in (31, 32, 0):
+            self.assertAlmostEqual(found["power_%02d_uw" % code], 12.6, delta=0.05)
+            self.assertEqual(found["code_%02d" % code], code)
 
     def test_code_error_either_side(self):
         for wrong in (30, 33):
@@ -125,6 +137,106 @@ class FiguresTest(unittest.TestCase):
         run.wave["v(done)"][run.time > run.sample_times[1] - 1e-6] = 0.0
         with self.assertRaises(MeasureError):
             run.figures()
+
+
+class DecisionTest(unittest.TestCase):
+    """Slice decisions of the synthetic run: strobe k at 30 k ns after the sampling edge, the
+    output strobe at + 200 ns, EN-off just after DONE (+ 250.5 ns here), CNV down at the next CLK
+    rising edge. A latency of 250.5 ns keeps EN's edge clear of the 1 ns grid's rounding."""
+
+    def run_of(self):
+        return SyntheticRun([31, 32, 0], [250.5e-9] * 3)
+
+    def conversion(self, run, level):
+        fall = run.sample_times[level]
+        return fall, (run.time >= fall) & (run.time < fall + PERIOD / 2)
+
+    def test_window_ends_ahead_of_en_off(self):
+        run = self.run_of()
+        results = adc_figures.level_figures(run.time, run.wave, VDD, 1.0, run.levels, run.sample_times)
+        for r, nominal in zip(results, run.sample_times):
+            # EN steps down between + 251 and + 252 ns: 90 % at + 251.1, less 1 ns
+            self.assertAlmostEqual((r["end"] - nominal) * 1e9, 250.1, delta=0.001)
+
+    def test_known_slices(self):
+        run = self.run_of()
+        found, table = adc_figures.figures_and_table(run.time, run.wave, VDD, 1.0, run.levels, run.sample_times)
+        self.assertEqual(found["late_decisions"], 0)
+        self.assertEqual(found["latch_word_errors"], 0)
+        for k in range(1, 7):
+            self.assertAlmostEqual(found["margin_s%d_ns" % k], 10, delta=0.01)
+        self.assertEqual(len(table), 4)
+        # 31 is 011111: slice 1 quiet and 0, the others 1 with DR high at the window's end
+        self.assertTrue(table[1].startswith("note: code 31 read 31 | s1      -  0 0.00 | s2  +10.0  1 1.80"))
+        self.assertTrue(table[2].startswith("note: code 32 read 32 | s1  +10.0  1 1.80 | s2      -  0 0.00"))
+        for line in table:
+            self.assertNotIn("=", line)
+
+    def test_late_lsb_after_the_output_strobe(self):
+        # code 31's LSB: DR low at its strobe (+ 180 ns), up at + 215.5 ns, after the output strobe
+        # and before EN-off; the latch holds the 0 it took
+        run = self.run_of()
+        fall, inside = self.conversion(run, 0)
+        dr, dl = run.wave["v(xdut.xs6.dr)"], run.wave["v(xdut.dl6)"]
+        dr[inside & (run.time < fall + 215.5e-9)] = 0.0
+        dl[inside] = 0.0
+        found, table = adc_figures.figures_and_table(run.time, run.wave, VDD, 1.0, run.levels, run.sample_times)
+        self.assertAlmostEqual(found["margin_s6_ns"], -35.5, delta=0.51)
+        self.assertEqual(found["strobe_margin_ns"], found["margin_s6_ns"])
+        self.assertEqual(found["margin_31_ns"], found["margin_s6_ns"])
+        self.assertEqual(found["late_decisions"], 1)
+        # the latch took 0, the word read is 31 (LSB 1): one level whose latches and word differ
+        self.assertEqual(found["latch_word_errors"], 1)
+        self.assertRegex(table[1], r"\| s6  -3[56]\.\d\* 0 1\.80$")
+        # the other slices keep their margin
+        self.assertAlmostEqual(found["margin_s5_ns"], 10, delta=0.01)
+
+    def test_clearing_by_cnv_is_not_counted(self):
+        # EN stays on to the next CLK rising edge, where CNV falls and clears DR
+        run = self.run_of()
+        fall, inside = self.conversion(run, 1)
+        edge = fall + PERIOD / 2
+        run.wave["v(xdut.en)"][inside] = VDD
+        run.wave["v(xdut.xs1.dr)"][inside & (run.time >= fall + 20e-9)] = VDD
+        found = run.figures()
+        self.assertAlmostEqual(found["margin_s1_ns"], 10, delta=0.01)
+        results = adc_figures.level_figures(run.time, run.wave, VDD, 1.0, run.levels, run.sample_times)
+        # CLK and CNV step down within a ns of the edge: 90 % a tenth of the step in, less 1 ns
+        self.assertAlmostEqual(results[1]["end"], edge - 0.9e-9 - 1e-9, delta=0.5e-9)
+        self.assertLess(results[1]["end"], edge - 1e-9)
+        self.assertEqual(results[1]["slices"][0]["bit"], 1)
+        self.assertAlmostEqual(results[1]["slices"][0]["dr"], VDD)
+
+    def test_missing_node_fails(self):
+        for name in ("v(xdut.en)", "v(xdut.cnv)", "v(xdut.dl6)"):
+            run = self.run_of()
+            del run.wave[name]
+            with self.assertRaisesRegex(MeasureError, "has no"):
+                run.figures()
+
+    def test_mid_rail_latch_fails(self):
+        run = self.run_of()
+        run.wave["v(xdut.dl3)"][:] = VDD / 2
+        with self.assertRaises(MeasureError):
+            run.figures()
+
+    def test_record_without_the_new_traces_fails(self):
+        # a record written with the save list before EN, CNV and DL were added
+        names = [name for name in adc_figures.vectors() if name not in ("v(xdut.en)", "v(xdut.cnv)")]
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(" ".join(["time"] + names) + "\n")
+        for row in range(3):
+            handle.write(" ".join(["%g" % (row * 1e-9)] + ["0"] * len(names)) + "\n")
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        with self.assertRaises(MeasureError):
+            measure.read_wrdata(handle.name, adc_figures.vectors())
+
+    def test_save_list_holds_the_window_and_the_latches(self):
+        saved = adc_figures.vectors()
+        self.assertEqual(len(saved), len(set(saved)))
+        for name in ["v(xdut.en)", "v(xdut.cnv)"] + ["v(xdut.dl%d)" % k for k in range(1, 7)]:
+            self.assertIn(name, saved)
 
 
 class WorstLatencyTest(unittest.TestCase):

@@ -177,6 +177,152 @@ class StrobeTest(unittest.TestCase):
             measure.strobe_margin(grid, [np.zeros(1001)], [np.zeros(1001)], VDD, [(0.1e-6, 0.5e-6)])
 
 
+class WindowTest(unittest.TestCase):
+    stop = 2e-6
+    fall = 0.5e-6
+
+    def trace(self, edges, slew=1e-9):
+        grid = np.linspace(0, self.stop, 200001)
+        return grid, resample(*ramp_trace(edges, self.stop, slew=slew), grid)
+
+    def test_en_off_first(self):
+        # EN high from the start, off at +283 ns; CNV from +17 ns to the next CLK edge at +2.5 us
+        grid, en = self.trace([(0, 1), (self.fall + 283e-9, 0)])
+        _, cnv = self.trace([(self.fall + 17e-9, 1), (self.fall + 1.2e-6, 0)])
+        end = measure.window_end(grid, en, cnv, VDD, self.fall)
+        # the 1 ns ramp passes 90 % of VDD 0.4 ns ahead of its middle; 1 ns of guard
+        self.assertAlmostEqual((end - self.fall) * 1e9, 283 - 0.4 - 1, delta=0.02)
+
+    def test_cnv_fall_first(self):
+        grid, en = self.trace([(0, 1), (self.fall + 400e-9, 0)])
+        _, cnv = self.trace([(self.fall + 17e-9, 1), (self.fall + 300e-9, 0)])
+        end = measure.window_end(grid, en, cnv, VDD, self.fall)
+        self.assertAlmostEqual((end - self.fall) * 1e9, 300 - 0.4 - 1, delta=0.02)
+        # the same with the traces swapped: whichever comes first
+        self.assertAlmostEqual(measure.window_end(grid, cnv, en, VDD, self.fall), end, delta=1e-12)
+
+    def test_edges_before_the_sampling_edge_are_left_out(self):
+        grid, en = self.trace([(self.fall - 100e-9, 1), (self.fall - 50e-9, 0), (self.fall - 20e-9, 1),
+                               (self.fall + 250e-9, 0)])
+        _, cnv = self.trace([(self.fall - 200e-9, 1), (self.fall - 10e-9, 0)])
+        end = measure.window_end(grid, en, cnv, VDD, self.fall, guard=0.0)
+        self.assertAlmostEqual((end - self.fall) * 1e9, 250 - 0.4, delta=0.02)
+
+    def test_nothing_falls_fails(self):
+        grid, en = self.trace([(0, 1)])
+        with self.assertRaises(MeasureError):
+            measure.window_end(grid, en, en, VDD, self.fall)
+
+    def test_empty_window_fails(self):
+        grid, en = self.trace([(0, 1), (self.fall + 0.5e-9, 0)])
+        with self.assertRaises(MeasureError):
+            measure.window_end(grid, en, en, VDD, self.fall)
+
+
+class DecisionTest(unittest.TestCase):
+    """One conversion: strobe at +270 ns, output strobe at +279 ns, EN-off at +284 ns."""
+    stop = 2e-6
+    fall = 0.5e-6
+    strobe = 270e-9
+    en_off = 284e-9
+
+    def setUp(self):
+        self.grid = np.linspace(0, self.stop, 400001)
+        self.en = self.trace([(0, 1), (self.en_off, 0)])
+        self.cnv = self.trace([(17e-9, 1), (1.2e-6, 0)])
+        self.stb = self.trace([(self.strobe, 1), (1.2e-6, 0)])
+        self.end = measure.window_end(self.grid, self.en, self.cnv, VDD, self.fall)
+
+    def trace(self, edges, slew=1e-9):
+        return resample(*ramp_trace([(self.fall + t, s) for t, s in edges], self.stop, slew=slew), self.grid)
+
+    def decide(self, dr, dl, end=None):
+        end = self.end if end is None else end
+        return measure.slice_decisions(self.grid, [dr], [self.stb], [dl], VDD, self.fall, end)[0]
+
+    def test_late_one_after_the_output_strobe(self):
+        # DR still low at the strobe, up at +281 ns: after the output strobe, before EN-off;
+        # EN-off clears it at +285 ns
+        dr = self.trace([(281e-9, 1), (285e-9, 0)])
+        dl = self.trace([(1.2e-6, 0)])
+        found = self.decide(dr, dl)
+        self.assertAlmostEqual(found["margin"] * 1e9, -11, delta=0.02)
+        self.assertAlmostEqual(found["last"] - self.fall, 281e-9, delta=0.02e-9)
+        self.assertEqual(found["bit"], 0)
+        self.assertAlmostEqual(found["dr"], VDD, delta=1e-6)
+        margin, ripple = measure.strobe_margin(self.grid, [dr], [self.stb], VDD, [(self.fall, self.end)])
+        self.assertAlmostEqual(margin * 1e9, -11, delta=0.02)
+        self.assertAlmostEqual(ripple * 1e9, 281, delta=0.02)
+        # a window that ends at the output strobe never sees it
+        late = measure.slice_decisions(self.grid, [dr], [self.stb], [dl], VDD, self.fall, self.fall + 279e-9)[0]
+        self.assertIsNone(late["margin"])
+        self.assertAlmostEqual(late["dr"], 0.0, delta=1e-6)
+
+    def test_clean_one(self):
+        dr = self.trace([(263e-9, 1), (285e-9, 0)])
+        dl = self.trace([(self.strobe + 0.5e-9, 1), (1.2e-6, 0)])
+        found = self.decide(dr, dl)
+        self.assertAlmostEqual(found["margin"] * 1e9, 7, delta=0.02)
+        self.assertAlmostEqual(found["strobe"] - self.fall, self.strobe, delta=0.02e-9)
+        self.assertEqual(found["bit"], 1)
+        self.assertAlmostEqual(found["dr"], VDD, delta=1e-6)
+
+    def test_zero_then_late_one_then_back(self):
+        # a 1 at +150 ns, back to 0 at +262 ns, then up again at +276 ns: the last crossing counts
+        dr = self.trace([(150e-9, 1), (262e-9, 0), (276e-9, 1), (285e-9, 0)])
+        dl = self.trace([(1.2e-6, 0)])
+        found = self.decide(dr, dl)
+        self.assertAlmostEqual(found["margin"] * 1e9, -6, delta=0.02)
+        self.assertEqual(found["bit"], 0)
+
+    def test_clearing_by_en_off_is_not_counted(self):
+        # ENB leads EN: DR's clearing crosses half-way 0.3 ns before EN does
+        dr = self.trace([(263e-9, 1), (self.en_off - 0.3e-9, 0)])
+        dl = self.trace([(self.strobe + 0.5e-9, 1), (1.2e-6, 0)])
+        self.assertAlmostEqual(self.decide(dr, dl)["margin"] * 1e9, 7, delta=0.02)
+
+    def test_clearing_by_cnv_is_not_counted(self):
+        # EN stays on past the next CLK edge, where CNV falls and clears DR
+        en = self.trace([(0, 1), (1.3e-6, 0)])
+        end = measure.window_end(self.grid, en, self.cnv, VDD, self.fall)
+        self.assertAlmostEqual((end - self.fall) * 1e9, 1200 - 0.4 - 1, delta=0.02)
+        dr = self.trace([(263e-9, 1), (1.2e-6 + 0.5e-9, 0)])
+        dl = self.trace([(self.strobe + 0.5e-9, 1), (1.2e-6, 0)])
+        found = self.decide(dr, dl, end)
+        self.assertAlmostEqual(found["margin"] * 1e9, 7, delta=0.02)
+        self.assertEqual(found["bit"], 1)
+        self.assertAlmostEqual(found["dr"], VDD, delta=1e-6)
+
+    def test_quiet_slice_has_no_margin(self):
+        dr = self.trace([(1.2e-6, 0)])
+        found = self.decide(dr, dr)
+        self.assertIsNone(found["margin"])
+        self.assertEqual(found["bit"], 0)
+
+    def test_swapped_traces_are_caught(self):
+        dr = self.trace([(263e-9, 1), (285e-9, 0)])
+        dl = self.trace([(self.strobe + 0.5e-9, 1), (1.2e-6, 0)])
+        # the strobe in place of DR: a strobe that rises at +263 ns and a decision that never crosses
+        found = measure.slice_decisions(self.grid, [self.stb], [dr], [dl], VDD, self.fall, self.end)[0]
+        self.assertNotAlmostEqual(found["margin"] * 1e9, 7, delta=1)
+
+    def test_mid_rail_latch_fails(self):
+        dr = self.trace([(263e-9, 1), (285e-9, 0)])
+        with self.assertRaises(MeasureError):
+            self.decide(dr, np.full_like(self.grid, VDD / 2))
+
+    def test_strobe_after_the_window_fails(self):
+        dr = self.trace([(263e-9, 1)])
+        with self.assertRaises(MeasureError):
+            self.decide(dr, dr, self.fall + 260e-9)
+
+    def test_unpaired_traces_fail(self):
+        with self.assertRaises(MeasureError):
+            measure.slice_decisions(self.grid, [self.stb, self.stb], [self.stb], [self.stb], VDD, self.fall, self.end)
+        with self.assertRaises(MeasureError):
+            measure.slice_decisions(self.grid, [], [], [], VDD, self.fall, self.end)
+
+
 class PowerTest(unittest.TestCase):
     def test_constant_current(self):
         time = np.linspace(0, 10e-6, 1001)

@@ -31,16 +31,27 @@ class FakeSession:
         self.top = top
         self.commands = []
         self.vin = None
+        self.released_ns = 256.4     # slice 6 released at stb5
+        self.decided_ns = 14.5
+        self.final = None            # DR's level at the end of a timed run: None follows vin
 
     def run(self, commands):
         self.commands.append(commands)
         found = re.search(r"alter @vin\[dc\] = (\S+)", commands)
         if found:
             self.vin = float(found.group(1))
+        if "meas tran tdec" in commands:
+            return "" if self.decided_ns is None else "tdec = %g\n" % ((self.released_ns + self.decided_ns) * 1e-9)
         if "find v(dl)" not in commands:
             return ""
+        if "meas tran trel" in commands:
+            high = self.vin > self.threshold if self.final is None else self.final
+            extra = "trel = %g\ndrend = %g\no3end = %g\n" % (
+                self.released_ns * 1e-9, self.vdd if high else 0.0, self.vdd if high else 0.02)
+        else:
+            extra = ""
         level = self.level if self.level is not None else (self.vdd if self.vin > self.threshold else 0.0)
-        return "dlv = %g\ntopmin = %g at= 1e-8\ntopmax = %g at= 2e-8\n" % (level, self.top[0], self.top[1])
+        return extra + "dlv = %g\ntopmin = %g at= 1e-8\ntopmax = %g at= 2e-8\n" % (level, self.top[0], self.top[1])
 
 
 def bench_on(session, k=6, vdd=1.8):
@@ -52,6 +63,7 @@ def bench_on(session, k=6, vdd=1.8):
     for j in range(1, k):
         bench.levels.update({"vga%d" % j: 0, "vgd%d" % j: 0})
     bench.applied, bench.runs, bench.top = {}, 0, []
+    bench.strobe_delay_ns = 0.0
     return bench
 
 
@@ -192,3 +204,52 @@ class WorstTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TimedTest(unittest.TestCase):
+    def test_decision_time_from_the_release(self):
+        session = FakeSession(0.5)
+        bench = bench_on(session)
+        bit, when, settled = bench.decide(0.6, want=True)
+        self.assertEqual((bit, settled), (True, True))
+        self.assertAlmostEqual(when, 14.5, places=6)
+        self.assertIn("v(xs.dr)=0.9 rise=last", session.commands[-1])
+        bit, when, settled = bench.decide(0.4, want=False)
+        self.assertFalse(bit)
+        self.assertTrue(settled)
+        self.assertAlmostEqual(when, 14.5, places=6)
+        self.assertTrue(any("v(xs.o3)=0.45 fall=last" in c for c in session.commands[-2:]))
+
+    def test_late_wrong_decision_takes_the_span(self):
+        session = FakeSession(0.5)
+        session.final = True
+        bit, when, settled = bench_on(session).decide(0.4, want=False)
+        self.assertFalse(bit)
+        self.assertFalse(settled)
+        # strobe 272 ns (stb6 at 292 less the clock's 21 plus 1 ns) + 150, less the release
+        self.assertAlmostEqual(when, 20 + 272 + 150 - 256.4, places=3)
+
+    def test_no_crossing_fails(self):
+        session = FakeSession(0.5)
+        session.decided_ns = None
+        with self.assertRaises(MeasureError):
+            bench_on(session).decide(0.6, want=True)
+
+    def test_release_far_from_its_tap_fails(self):
+        session = FakeSession(0.5)
+        session.released_ns = 250.0
+        with self.assertRaises(MeasureError):
+            bench_on(session).decide(0.6, want=True)
+
+    def test_late_strobe_moves_the_read(self):
+        session = FakeSession(0.5)
+        bench = bench_on(session)
+        bench.decide(0.6)
+        nominal = float(re.search(r"find v\(dl\) at=(\S+)n", session.commands[-1]).group(1))
+        bench.set_strobe_delay(30.0)
+        self.assertIn("alterparam t_stb6=322n", session.commands[-1])
+        bench.decide(0.6)
+        later = float(re.search(r"find v\(dl\) at=(\S+)n", session.commands[-1]).group(1))
+        self.assertAlmostEqual(later - nominal, 30.0, places=6)
+        with self.assertRaises(ValueError):
+            bench.set_strobe_delay(-1.0)

@@ -91,7 +91,7 @@ capacitance only, wherever a bench holds it):
 |---|---|
 | adc | whole circuit: extracted slice, other blocks on their schematics; one transient a corner from reset through the calibration and all 16 levels, with the logic in Icarus throughout |
 | lookahead | whole circuit: extracted slice, other blocks on their schematics, calibration off and every trim at mid code |
-| offset, topplate, drift, cap_ratio | extracted slice; the timing block's edges replayed (pending: slice_bench_drive) |
+| offset, topplate, drift, release, cap_ratio | extracted slice; the timing block's edges replayed (pending: slice_bench_drive) |
 | model | block runs on the extracted slice (ratios, offsets, delay, sampled noise); comparator noise from `.noise` on the schematic comparator |
 | azloop | a schematic copy of the comparator stage at the extracted slice's operating point |
 | slice_delay (`signoff/slice.toml`) | extracted slice |
@@ -121,6 +121,8 @@ minutes. The CI run of 2026-12-25 (commit a982dca, clean clone, empty HOME) took
 8 cores and 394 CPU-minutes, against the 30 minutes that the specification aims at (listed in
 `signoff/pending`); 52 to 55 of those minutes are the adc bench's transient at each corner.
 `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI.
+`make drive` compares the slice benches' stand-in drive (replayed edges, buffered group drive)
+with the timing block and the six slices themselves at tt (about 40 minutes, outside CI).
 
 While working, one bench at one corner: `signoff sim signoff/itaso.toml adc --corner tt`.
 `make convergence` runs the adc bench at tt at its own reltol and at one three times tighter,
@@ -130,8 +132,10 @@ side by side, and compares them (about 70 minutes, outside CI).
 
 `signoff/pending` lists every row not met yet and every part of the specification not built yet,
 with its reason: the rows that the extracted slice misses (strobe margin, exact codes, the
-network's ratios, threshold drift and the top-plate shift), the benches whose drives still stand
-in for blocks, and CI's time. `doc/design_review.rst` gives each design-review
+network's ratios, threshold drift, the top-plate shift, the shift and decision time with the last
+higher group stepping before release, the toggle's move with a later strobe, and the slice's delay
+under the worst release, which leaves `signoff/slice.toml` open), the benches whose drives still
+stand in for blocks, and CI's time. `doc/design_review.rst` gives each design-review
 finding with the run that covers it and the runs at the crossings, `doc/failures.md` each design
 failure met so far, with its cause and fix, and `doc/interface.md` the clock, reference and power
 conditions simulated.

@@ -313,6 +313,66 @@ LSB. Calibrating in operating conditions would move the error to the other end o
 steps' effect on the held comparator has to be removed at its source (not done yet: rows
 codes_exact and, as a stretch goal, dnl_stretch).
 
+## The hold mended at its source: not landed, because the drawn comparator is still deciding at its strobe
+
+Two causes lie behind the toggle shift of the section above. While HOLD is high, the first stage sits
+up to 0.44 V off its trip point and sinks its whole current into the clamp, so O1 waits at a level
+that follows the top plate; and the drawn comparator recovers from that error about four times more
+slowly than its schematic. We tried to take the history out at its source and to speed the drawn
+comparator up, in seven designs. Each was judged by the release bench (benches/release.py, signoff
+sim of 2026-12-26, nominal devices), which finds each slice's toggle point with its last higher group
+stepping just before its release against static groups, the change of its decision time at half an
+LSB, and its static toggle with its own strobe 30 ns later (rows release_shift, release_time and
+late_strobe). The designs are kept on the branch wip/hold-at-source; none is in the slice.
+
+1. O1 floating while held, the stage's output (o1s) on the clamp through a gate. The top plate no
+   longer reached O1, but O1 floated 0.11 V under o1s, and at release the two shared a 45 mV kick:
+   the toggle moved 4.4 mV with the strobe 30 ns later, and the trims went to 11 (schematic, tt).
+2. O1 on a second, equal diode load that carries no stage current. On the schematic at tt the
+   stepped shift was within 0.17 mV and the late-strobe move 0.5 to 0.67 mV. Drawn, O1 took a 32 mV
+   kick at release: its wiring saw 2.69 fF of HOLDB and 1.97 fF of HOLD, and HOLD's 4 ns fall let
+   the clamps absorb one edge and not the other (trim 14).
+3. One nfet per switch on O1 and o1s, so that one opens as the other closes; HOLD and HOLDB
+   driven by an inverter four times the minimum (0.3 ns edges); O1, o1s and in2 on the channel's
+   lowest tracks (O1 28.2 to 9.3 fF, in2 15.7 fF); VBN and VBP on shielded tracks, after HOLDB on
+   the track beside VBN (5 fF) had stepped VBN by 4 mV at every release. Schematic at tt: shift
+   within 0.02 mV, late-strobe 0.23 to 0.27 mV, decision time within 0.1 ns, the three rows met.
+   Drawn, the first stage integrated 0.41 mV/ns per mV of input against 0.88 on the schematic, and
+   a decision half an LSB under the toggle settled at 1 long after its strobe had latched 0.
+4. The first stage at twice the current. Drawn: shift 0.27 to 0.98 mV at tt but up to 8.0 mV at
+   ss_cold, late-strobe -6.1 to -7.3 mV at tt and -4.2 to -6.0 mV at ss_cold.
+5. O1 and o1s held at the first stage's own trip level by self-biased copies of the stage, so that
+   O1 is released where the autozero left it (with a diode load, 50 mV above it, O1 drifted back
+   after release). With quarter-current copies the stage's 5 uA drove o1s to a rail in the parked
+   phase and the shift was 19.6 mV (schematic, tt); with a whole copy holding o1s and a quarter
+   copy holding O1, at tt on the schematic the shift was within 0.39 mV, the late-strobe move
+   -0.20 mV and the decision time within 0.36 ns, every row met. Drawn at tt: late-strobe -9 to -11 mV, trims 0 and 1. With every
+   wiring capacitor taken out of that extraction the late-strobe move was -0.25 mV (trim 8); with
+   only those of O2, in3 and O3 taken out, -2.0 mV; only O1's, o1s's and in2's, -4.75 mV; only the
+   hold lines', -7.75 mV.
+6. Stages 2 and 3 at twice the current as well, stage 3 drawn beside stage 2 (O2 from 31.5 to
+   22.7 fF). Drawn at tt: shift 0.55 to 0.92 mV, decision time within 0.96 ns, the
+   decisions 28 to 30 ns after release, late-strobe -3.3 to -5.4 mV, trims 3 and 4. At ss_cold
+   slice 2's shift was 24.8 mV and slice 3's 13.0 mV (not traced), at ff_hot up to 1.5 mV.
+7. Design 4's diode loads with design 6's layout, and half-size dummies on the output side of the
+   hold switches of stages 2 and 3 (O2 stepped 33 mV at release without them): trims 0 at tt and
+   ff_hot, late-strobe -12 and -19 mV. The branch holds design 6 with these dummies, not run.
+
+A first stage switched off from the end of its autozero until the release, with O1 floating, was
+worse on the schematic (late-strobe +7 mV, shift +11 mV), from the enable transient.
+
+What is left once the history is gone is DR-22's lateness. DR rests low, so a comparator still
+resolving at its strobe latches 0; the strobe-read toggle then sits several mV above the one the
+slice reaches later, and the trim search follows it. The committed slice's clamp, 50 mV off the
+stage's trip level, happens to pull the other way by about as much, which keeps its trims in mid
+range; every clean hold that we drew exposed the bias and drove the trims to the bottom of their
+range, where the offset row (4 mV over 20 seeds) could not hold. The drawn comparator decides half
+an LSB in 29 to 33 ns against about 36 ns to its strobe; the schematic in 13 to 15 ns. The hold can
+land only together with a drawn comparator that decides well inside its strobe (less wiring on
+O2, in3 and O3 and on the hold lines, or more current) or with strobes that track it. The slice
+stays as it was; rows release_shift, release_time, late_strobe, codes_exact, strobe_margin and
+top_shift stay listed.
+
 ## The model counted lateness and the ratio error twice
 
 The model's offsets are each slice's toggle points read at its own strobe in the converter's
