@@ -238,7 +238,7 @@ schematic; three figures are tt / ss_cold / ff_hot.
      - Printed: -2.74 to -0.20 mV (ss_cold) and -2.29 to -0.60 mV (ff_hot) over 20 seeds, against a calibration-condition residual of -0.96 to 0.79 mV. With the offset bench's predicted brackets (commit a982dca) one figure of this kind moved by more than the bisection's 0.08 mV: residual_op_low_mv of ff_hot seed 1 read -0.60, -0.82 and -0.70 mV with three orders of conversions in the session (signoff sim of 2026-12-25), a decision near the toggle point latching 0 in one order and 1 at a lower input in another; the cause is not known, no row reads the figure, and the calibration-condition residual of the same runs agreed within 0.08 mV. The model bench measures every slice in operating conditions at both ends of its range and takes both: slice 2 toggles up to 17.8 mV low (ss_cold) when the higher groups step, which explains code 15 reading 16 (failures log); model SNDR 37.1 / 36.4 / 37.2 dB.
    * - DR-21
      - release (rows release_shift, release_time), extracted slice
-     - Open. The release bench reproduces the review's probe on the committed slice at tt (signoff sim of 2026-12-26): stepped against static, slices 2 to 6 toggle -10.11 / -7.80 / -5.20 / -3.17 / -1.48 mV (the probe's -10.09 / -7.82 / -5.22 / -3.22 / -1.47 mV), and the correct 0 half an LSB under the tap comes 6.6 to 51.3 ns later. Of the seven designs drawn, the best on the schematic (O1 and the first stage's output held at the stage's own trip level) met both rows at tt, within 0.39 mV and 0.36 ns; drawn, it left the comparator still deciding at its strobe, the trims at codes 0 and 1 (failures log, branch wip/hold-at-source).
+     - Open. The release bench reproduces the review's probe on the committed slice at tt: stepped against static, slices 2 to 6 toggle -10.11 / -7.80 / -5.20 / -3.17 / -1.48 mV (the probe's -10.09 / -7.82 / -5.22 / -3.22 / -1.47 mV), and the correct 0 half an LSB under the tap comes 6.6 to 51.3 ns later; at ss_cold slice 2 toggles -18.64 mV and its 0 comes 144.8 ns later, at ff_hot -9.17 mV and 31.7 ns (CI run of 2026-12-26, commit 9ef0e1b). Of the seven designs drawn, the best on the schematic (O1 and the first stage's output held at the stage's own trip level) met both rows at tt, within 0.39 mV and 0.36 ns; drawn, it left the comparator still deciding at its strobe, the trims at codes 0 and 1 (failures log, branch wip/hold-at-source).
    * - DR-22
      - adc: the per-decision lines and row strobe_margin
      - Printed. At tt on the committed slice (adc, signoff sim of 2026-12-26, trims 7,7,6,7,7,7, strobe_margin_ns -46.3) the two wrong codes are the other way round from the review's reading: code 7 reads 8 because slice 3's DR rose 2.4 ns before its strobe and fell 46 ns after it, and code 15 reads 16 because slice 2's rose 2.6 ns before and fell 41 ns after, so a 1 was latched early and the slice turned to its right 0 later; code 33's slice 5 latched 0 and pulsed 6.6 to 24.4 ns after its strobe. Slices 1, 4 and 6 keep positive margins (slice 6 at least 6.8 ns with its window now ending at EN-off). The replica line is not changed, so the row stays listed.
@@ -247,10 +247,10 @@ schematic; three figures are tt / ss_cold / ff_hot.
      - Fixed in the model. At tt only, from the model on block runs of the extracted slice (model bench, signoff sim of 2026-12-25 at 09:18 UTC, worst seed 7 of 20): SNDR 36.59 dB, DNL 0.73 LSB, INL 0.63 LSB with the ratio error counted once, against 36.46 / 0.73 / 0.66 with it counted twice (09:00 UTC) and 37.12 / 0.64 / 0.51 with the late rule and the interpolation as well (08:50 UTC), same netlist; decision slack 4.42 to 5.64 ns; MSB offset +2.62 mV after its trim, its threshold VREF/2 + 0.03 mV; the code-15 centre converts to 16, as in the transistors. ss_cold, ff_hot and the adc bench's row agree not rerun.
    * - DR-24
      - slice_delay (signoff/slice.toml); make drive
-     - slice_delay with the worst release and the 0s timed: 64.4 / 83.0 / 75.2 ns at tt / ss_cold / ff_hot on the extracted slice (signoff run signoff/slice.toml of 2026-12-26), against 35 (listed); the 1s alone 31.3 / 34.9 / 29.0 ns. make drive at tt on the committed slice (signoff sim of 2026-12-26, 36 minutes): the stand-in's toggle points lie 0.73 mV (slice 2, D1 = 0) and 1.05 mV (slice 6) above those with the timing block and the six slices themselves, against 0.2 mV; decision times at half an LSB about the tap within 0.99 ns; slice 1's DF fall to slice 2's HOLD fall 7.41 ns in the stand-in against 6.60 ns, and the replayed strobes 1.8 to 3.9 ns late. Slice 6's gap follows the replayed edges; slice 2's is not traced. slice_bench_drive stays listed.
+     - slice_delay with the worst release and the 0s timed: 64.4 / 83.0 / 75.2 ns at tt / ss_cold / ff_hot on the extracted slice (signoff run signoff/slice.toml of 2026-12-26, and the same in the CI run of commit 9ef0e1b), against 35 (listed, so signoff/slice.toml ends SIGNOFF OPEN); the 1s alone 31.3 / 34.9 / 29.0 ns. make drive at tt on the committed slice (signoff sim of 2026-12-26, 36 minutes): the stand-in's toggle points lie 0.73 mV (slice 2, D1 = 0) and 1.05 mV (slice 6) above those with the timing block and the six slices themselves, against 0.2 mV; decision times at half an LSB about the tap within 0.99 ns; slice 1's DF fall to slice 2's HOLD fall 7.41 ns in the stand-in against 6.60 ns, and the replayed strobes 1.8 to 3.9 ns late. Slice 6's gap follows the replayed edges; slice 2's is not traced. slice_bench_drive stays listed.
    * - DR-25
      - release (row late_strobe; O1's and in2's wiring printed)
-     - Open: -4.39 to -5.48 mV at tt on the committed slice, O1 28.24 fF and in2 13.92 fF of wiring (2.43 and 1.17 fF of it to HOLD and HOLDB on O1). Drawn short (9.3 and 15.7 fF) with twice the current in every stage, -3.3 to -5.4 mV (failures log).
+     - Open: -4.39 to -5.48 / -5.17 to -6.39 / -4.42 to -5.83 mV at tt / ss_cold / ff_hot on the committed slice (CI run of 2026-12-26, commit 9ef0e1b), O1 28.24 fF and in2 13.92 fF of wiring (2.43 and 1.17 fF of O1's to HOLD and HOLDB). Drawn short (9.3 and 15.7 fF) with twice the current in every stage, -3.3 to -5.4 mV (failures log).
    * - DR-26
      - adc at every corner: logic_moves_after_cal_done; logic bench
      - Fixed: one transient a corner, the logic co-simulated from reset to the last level's read; at tt (signoff sim of 2026-12-25, commit a982dca) 48,106 accepted points in 39 minutes with three other runs on the machine, no output of the logic moved after CAL_DONE, trims 7,7,6,7,7,7, codes and latency as the review's single transient. The logic bench watches 24 clocks after cal_done (9,289 checks, failures 0). In CI (2026-12-25, commit a982dca) the same at every corner: no output of the logic moved after CAL_DONE, 48,106 / 49,454 / 47,991 points, 52.6 / 55.1 / 52.4 minutes a corner (36 to 38 of them up to CAL_DONE), trims 7,7,6,7,7,7 / 5,5,5,5,5,6 / 9,8,8,8,8,8.

@@ -26,6 +26,7 @@ SOURCE = {
     "lookahead": "whole circuit, extracted slice",
     "offset": "extracted slice",
     "topplate": "extracted slice",
+    "release": "extracted slice",
     "drift": "extracted slice",
     "cap_ratio": "extracted slice",
     "azloop": "schematic stage, extracted slice's operating point",
@@ -123,7 +124,8 @@ def table(run, run_name):
 
 # what each bench's figures come from, in the three words the README's table uses
 KIND = {"adc": "extracted slice", "lookahead": "extracted slice", "offset": "extracted slice",
-        "topplate": "extracted slice", "drift": "extracted slice", "cap_ratio": "extracted slice",
+        "topplate": "extracted slice", "release": "extracted slice", "drift": "extracted slice",
+        "cap_ratio": "extracted slice",
         "azloop": "extracted slice", "switches": "schematic", "ladder": "schematic", "timing": "schematic",
         "latch_hold": "schematic", "model": "model", "logic": "logic bench", "flow": "logic flow"}
 

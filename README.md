@@ -60,7 +60,7 @@ datasheet, `doc/datasheet.md`; `make datasheet` writes both tables from a finish
 | flow_setup | >= 0 ns | 8.66 ns | met | logic flow |
 | flow_hold | >= 0 ns | 0.2091 ns | met | logic flow |
 
-From CI run of 2026-12-25, commit a982dca; the datasheet (`doc/datasheet.md`) has every row at every corner.
+From CI run of 2026-12-26, commit 9ef0e1b; the datasheet (`doc/datasheet.md`) has every row at every corner.
 <!-- end of results -->
 
 ## Blocks
@@ -117,8 +117,8 @@ make test
 `make test` runs the project's unit tests, draws the slice (`make layout`, gdstk), then runs
 `signoff run` on the two configurations in `signoff/` side by side, then prints `signoff/pending`.
 `.ci/run` installs what is missing, runs the same two commands and prints its wall and CPU
-minutes. The CI run of 2026-12-25 (commit a982dca, clean clone, empty HOME) took 62 minutes on
-8 cores and 394 CPU-minutes, against the 30 minutes that the specification aims at (listed in
+minutes. The CI run of 2026-12-26 (commit 9ef0e1b, clean clone, empty HOME) took 73 minutes on
+8 cores and 486 CPU-minutes, against the 30 minutes that the specification aims at (listed in
 `signoff/pending`); 52 to 55 of those minutes are the adc bench's transient at each corner.
 `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI.
 `make drive` compares the slice benches' stand-in drive (replayed edges, buffered group drive)

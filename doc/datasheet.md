@@ -99,7 +99,7 @@ average over whole cycles and over the high phases; the low phase's average foll
 | supply current while CLK is low, from the two above (uA) | 13.5 | 10.7 | 24.2 |
 | VREF power, average (uW) | 1.74 | 1.49 | 1.97 |
 
-From CI run of 2026-12-25, commit a982dca (adc bench, whole circuit with the extracted slice).
+From CI run of 2026-12-26, commit 9ef0e1b (adc bench, whole circuit with the extracted slice).
 <!-- end of supply -->
 
 The calibration logic and its output buffers run on a supply of their own in the bench and are not
@@ -145,6 +145,9 @@ extracted by Magic").
 | least trim step over codes 0..7, 7..8 and 8..15 of the LSB comparator: no bunched codes where node x clamps (DR-8) (trim_even_min) | >= 1.5 | mV | 1.77 | 1.912 | 1.582 | 0.0821 | yes | extracted slice, bench offset |
 | largest trim step over codes 0..7, 7..8 and 8..15 of the LSB comparator (DR-8) (trim_even_max) | <= 2.5 | mV | 1.85 | 1.981 | 1.663 | 0.519 | yes | extracted slice, bench offset |
 | 16 DC code-centre inputs after calibration: every code exact, as the error budget of one threshold promises (codes_exact) | <= 0 | LSB | 1 | 1 | 1 | -1 | no | whole circuit, extracted slice, bench adc |
+| each lower slice's toggle with its last higher group stepping from VREF to VSS just before its release, against static groups, every higher bit 0, slices 2 to 6 (DR-21) (release_shift) | -1 to 1 | mV | -10.11 | -18.64 | -9.172 | -17.6 | no | extracted slice, bench release |
+| change of each lower slice's decision time at half an LSB under and over its tap, stepped release against static groups (DR-21) (release_time) | -1 to 1 | ns | 51.27 | 144.8 | 31.67 | -144 | no | extracted slice, bench release |
+| each slice's static toggle with its own strobe 30 ns later against the nominal one: the slice has decided at its strobe (DR-25) (late_strobe) | -0.5 to 0.5 | mV | -5.484 | -6.391 | -5.828 | -5.89 | no | extracted slice, bench release |
 | LSB-slice toggle shift near VREF/64 and 63 VREF/64, higher groups parked and stepped as in the converter against static groups (DR-17) (top_shift) | -1 to 1 | mV | -1.484 | -1.141 | -1.547 | -0.547 | no | extracted slice, bench topplate |
 | least top-plate voltage of the LSB slice from CNV to its strobe, groups as in the converter, inputs 0 V to VREF (DR-17) (top_floor) | >= 0 | V | 0.5566 | 0.5995 | 0.5217 | 0.522 | yes | extracted slice, bench topplate |
 | supply less the most top-plate voltage of the LSB slice from CNV to its strobe, inputs 0 V to VREF (DR-17) (top_headroom) | >= 0 | mV | 425.5 | 248 | 597.4 | 248 | yes | extracted slice, bench topplate |
@@ -153,7 +156,7 @@ extracted by Magic").
 | output words that change between DONE and reads 1 ns before, 2 ns after and 1 ns past the masters' opening after the next CLK rising edge, 64 codes with 0 and 100 fF added on CNV and on STB (DR-18) (latch_hold) | <= 0 |  | 0 | 0 | 0 | 0 | yes | schematic, bench latch_hold |
 | least time from an output flip-flop's slave closing to its master opening as STB falls, 64 codes and four loads (DR-18) (latch_hold_margin) | >= 1 | ns | 2.391 | 2.917 | 2.033 | 1.03 | yes | schematic, bench latch_hold |
 
-Figures from CI run of 2026-12-25, commit a982dca. Sampled rows give their range over the seeds; the margin is the least distance to the limit, negative where it is missed. The logic and flow rows have no process corner and stand in the tt column.
+Figures from CI run of 2026-12-26, commit 9ef0e1b. Sampled rows give their range over the seeds; the margin is the least distance to the limit, negative where it is missed. The logic and flow rows have no process corner and stand in the tt column.
 <!-- end of table -->
 
 The model rows take their parameters from block runs at the same corner: the group ratios of

@@ -356,7 +356,9 @@ late_strobe). The designs are kept on the branch wip/hold-at-source; none is in 
    slice 2's shift was 24.8 mV and slice 3's 13.0 mV (not traced), at ff_hot up to 1.5 mV.
 7. Design 4's diode loads with design 6's layout, and half-size dummies on the output side of the
    hold switches of stages 2 and 3 (O2 stepped 33 mV at release without them): trims 0 at tt and
-   ff_hot, late-strobe -12 and -19 mV. The branch holds design 6 with these dummies, not run.
+   ff_hot, late-strobe -12 and -19 mV. Design 6 with these dummies, the branch's state, drawn at
+   tt: shift within 0.89 mV, decision time within 1.56 ns, late-strobe -4.9 to -6.0 mV, trims 2 and
+   3 (one worker, beside the CI run of commit 9ef0e1b).
 
 A first stage switched off from the end of its autozero until the release, with O1 floating, was
 worse on the schematic (late-strobe +7 mV, shift +11 mV), from the enable transient.
