@@ -168,14 +168,16 @@ integrated from 100 kHz to 10 GHz and referred through the chain's gain.
 
 ## Known limitations
 
-These rows are measured and not met yet; each stands in `signoff/pending` with its reason.
+These rows are measured and not met yet; each stands in `signoff/pending` with its reason. Their
+figures are the table's, from the CI run of 2026-12-26, commit 9ef0e1b, on the extracted slice;
+the last bullet's are from `make crossings`.
 
 - The code-15 centre converts to 16 at every corner, within the specification's 1 LSB but not
-  exact. Slice 2 toggles 9 to 18 mV below its threshold when the higher group steps from VREF to
-  VSS before its release, which the start-up trim does not see (row codes_exact). The same
-  offsets give the model's DNL of 0.59 to 1.05 LSB against the 0.3 LSB stretch goal.
+  exact (row codes_exact). Slice 2 toggles 9.2 to 18.6 mV below its threshold when the higher
+  group steps from VREF to VSS before its release, which the start-up trim does not see (row
+  release_shift). The same offsets give the model's DNL of 0.70 to 1.05 LSB against the 0.3 LSB
+  stretch goal.
 - The drawn comparators decide after their own strobes on some conversions (row strobe_margin).
-- The whole-circuit bench lost a word at the CLK rising edge at ss_cold and ff_hot (row dout_hold).
 - The drawn network's wiring leaves a code-boundary error of 1.6 to 2.6 mV over 20 seeds against
   a 1.5 mV budget (row cap_thresholds), and the LSB slice's toggle point moves 1.1 to 1.5 mV when
   the higher groups step (row top_shift).
