@@ -170,7 +170,7 @@ integrated from 100 kHz to 10 GHz and referred through the chain's gain.
 
 These rows are measured and not met yet; each stands in `signoff/pending` with its reason. Their
 figures are the table's, from the CI run of 2026-12-26, commit 9ef0e1b, on the extracted slice;
-the last bullet's are from `make crossings`.
+the last bullet's are from `make crossings` on the extracted slice (2026-12-24, 22:29 UTC).
 
 - The code-15 centre converts to 16 at every corner, within the specification's 1 LSB but not
   exact (row codes_exact). Slice 2 toggles 9.2 to 18.6 mV below its threshold when the higher
