@@ -25,7 +25,7 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from itaso import cap_ratio as cr  # noqa: E402
-from itaso.session import signoff_environment  # noqa: E402
+from itaso.session import SessionError, ngspice_environment, signoff_environment  # noqa: E402
 
 # lines of ngspice's output that void the run (a failed meas among them)
 FAILED = re.compile(r"error|fatal|singular|timestep too small|aborted|failed", re.I)
@@ -38,8 +38,12 @@ def main():
     deck = cr.write_deck(folder, header, netlist, vdd, runs)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ngbehavior=hsa\n")
+    try:
+        environment = ngspice_environment()
+    except SessionError as error:
+        sys.exit("cap_ratio: %s" % error)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
+                            stderr=subprocess.STDOUT, text=True, env=environment)
     with open(os.path.join(folder, "ngspice.log"), "w") as handle:
         handle.write(result.stdout)
     if result.returncode != 0:

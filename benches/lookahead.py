@@ -5,8 +5,13 @@ There slice 1 resolves late, close to its own strobe; 1 to 5 mV away its own gro
 must not turn it the wrong way (it is held until the line's first tap, as the lower slices are). Each decision is latched at its own
 replica tap, and slices 2..6 are held until the strobe of the slice above, so they resolve
 against the latched D1: the code must be 31 or 32, never 63 or 0. The toggle point is
-found by bisection on D1 with every trim at its mid code and calibration off. One ngspice session
-runs every conversion; only the input source changes between them.
+found by bisection on D1 with every trim at its mid code and calibration off. PROBE_SESSIONS
+ngspice sessions run the conversions, each conversion from its own operating point; only the input
+source changes between them. The bisection takes two halvings a round: three sessions decide the
+middle and both quarter points at once, and the halves kept are those of a bisection one point at
+a time (itaso.measure.bisect_ahead), so the toggle point is the same; the bench's wall time is
+that of 12 conversions in turn instead of 20, for 7 more conversions. Those within NEAR of the
+toggle point count in major_err_lsb like every other conversion there.
 """
 
 import os
@@ -32,6 +37,7 @@ PROBES = [-30e-6, -10e-6, -3e-6, -1e-6, 1e-6, 3e-6, 10e-6, 30e-6]
 KICK_PROBES = [-5e-3, -3e-3, -2e-3, -1e-3, 1e-3, 2e-3, 3e-3, 5e-3]
 NEAR = 30e-6
 PROBE_SESSIONS = 4
+AHEAD = 2                   # halvings a round of the bisection: 2**AHEAD - 1 sessions at once
 
 
 def deck(env):
@@ -107,20 +113,28 @@ def main():
     converter = Converter(session, vdd)
     helpers = []
     try:
-        toggle = measure.bisect(lambda vin: converter.convert(vin) >> 5 == 1,
-                                vref / 2 - SEARCH, vref / 2 + SEARCH, TOLERANCE)
-
-        # The probes are independent conversions: they run in PROBE_SESSIONS sessions side by
-        # side, since this bench is the last whole-circuit run of the sign-off to end.
+        # The conversions are independent: they run in PROBE_SESSIONS sessions side by side, since
+        # this bench is the last whole-circuit run of the sign-off to end.
         helpers = [Converter(Ngspice("lookahead.sp", folder, log="probes%d.log" % index, large=True), vdd)
                    for index in range(1, PROBE_SESSIONS)]
         workers = [converter] + helpers
+        if len(workers) < 2 ** AHEAD - 1:
+            raise measure.MeasureError("%d sessions for %d halvings a round" % (len(workers), AHEAD))
+
+        def convert_all(vins):
+            """The codes at vins, one conversion a session at a time, in vins' order."""
+            shares = [vins[index::len(workers)] for index in range(len(workers))]
+            with ThreadPoolExecutor(len(workers)) as pool:
+                done = list(pool.map(lambda job: [(vin, job[0].convert(vin)) for vin in job[1]],
+                                     zip(workers, shares)))
+            codes = dict(pair for share in done for pair in share)
+            return [codes[vin] for vin in vins]
+
+        toggle = measure.bisect_ahead(lambda vins: [code >> 5 == 1 for code in convert_all(vins)],
+                                      vref / 2 - SEARCH, vref / 2 + SEARCH, TOLERANCE, AHEAD)
+
         offsets = PROBES + KICK_PROBES
-        shares = [offsets[index::len(workers)] for index in range(len(workers))]
-        with ThreadPoolExecutor(len(workers)) as pool:
-            done = list(pool.map(lambda job: [(offset, job[0].convert(toggle + offset)) for offset in job[1]],
-                                 zip(workers, shares)))
-        probed = dict(pair for share in done for pair in share)
+        probed = dict(zip(offsets, convert_all([toggle + offset for offset in offsets])))
         kick = {offset: probed[offset] for offset in KICK_PROBES}
         for worker in helpers:
             converter.codes.update(worker.codes)

@@ -252,3 +252,39 @@ def bisect(decide, low, high, tolerance):
         else:
             high = middle
     return (low + high) / 2
+
+
+def bisect_ahead(decide_all, low, high, tolerance, depth):
+    """bisect's toggle point, taking depth halvings a round. Each round decides at once the middle
+    and every point that the next depth - 1 halvings could take (2**depth - 1 decisions, by
+    decide_all(list of inputs) -> list of 0/1 in the same order), then keeps the halves that bisect
+    would keep. The intervals are bisect's, step for step, as long as a decision depends on its
+    input alone, whichever worker makes it.
+    """
+    if not high > low or not tolerance > 0 or depth < 1:
+        raise MeasureError("bad bisection interval")
+    at_low, at_high = decide_all([low, high])
+    if at_low == at_high:
+        raise MeasureError("no toggle between %g and %g" % (low, high))
+    while high - low > tolerance:
+        points, frontier = [], [(low, high)]
+        for _ in range(depth):
+            wider = []
+            for left, right in frontier:
+                if right - left > tolerance:
+                    middle = (left + right) / 2
+                    points.append(middle)
+                    wider += [(left, middle), (middle, right)]
+            frontier = wider
+        decided = dict(zip(points, decide_all(points)))
+        if len(decided) != len(points):
+            raise MeasureError("a round of the bisection decided %d of %d points" % (len(decided), len(points)))
+        for _ in range(depth):
+            if not high - low > tolerance:
+                break
+            middle = (low + high) / 2
+            if decided[middle] == at_low:
+                low = middle
+            else:
+                high = middle
+    return (low + high) / 2

@@ -18,7 +18,7 @@ from itaso import cap_ratio as cr
 from itaso import offset_search as search
 from itaso import slice_deck
 from itaso.measure import MeasureError
-from itaso.session import SessionError
+from itaso.session import SessionError, ngspice_environment
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -50,8 +50,12 @@ def _run_folder(folder):
 def _ngspice(folder, deck_name, log_name):
     """Run a deck in batch mode in folder; its output, or ParameterError."""
     _start_file(folder)
+    try:
+        environment = ngspice_environment()
+    except SessionError as error:
+        raise ParameterError(str(error))
     result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
+                            stderr=subprocess.STDOUT, text=True, env=environment)
     with open(os.path.join(folder, log_name), "w") as handle:
         handle.write(result.stdout)
     if result.returncode != 0:

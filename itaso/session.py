@@ -41,6 +41,25 @@ class SessionError(RuntimeError):
 
 MARK = "@@done@@"
 
+# The kit wraps every transistor in a subcircuit whose bins' model cards are copied for each
+# instance (about 1 MB of text a transistor), so a whole-converter ngspice holds 1.6 GB and its
+# device loops chase pointers through it. jemalloc keeps blocks of one size together: the adc
+# deck's first 10 us ran its transient in 164 s against 225 s with glibc's allocator, four runs side
+# by side, with the same 13021 iterations and a byte-identical record (doc/failures.md, CI past its
+# time on a slower machine). It changes where ngspice's memory lies, not what ngspice computes.
+ALLOCATOR = "/usr/lib/x86_64-linux-gnu/libjemalloc.so.2"
+
+
+def ngspice_environment(environ=None, allocator=ALLOCATOR):
+    """The environment for an ngspice run: the caller's, with jemalloc preloaded ahead of any
+    library already preloaded. A missing allocator is an error, not a slower run."""
+    environ = dict(os.environ if environ is None else environ)
+    if not os.path.isfile(allocator):
+        raise SessionError("the allocator %s is missing (Debian package libjemalloc2)" % allocator)
+    preload = environ.get("LD_PRELOAD", "").split()
+    environ["LD_PRELOAD"] = " ".join([allocator] + [item for item in preload if item != allocator])
+    return environ
+
 # A whole-converter ngspice holds about 1.6 GB, and several benches start them while CI runs, so
 # a start that comes in the middle of a run waits for room: one at a time, under a lock that all
 # the benches share, until the machine has FREE_KB available, and holding the lock until the new
@@ -96,7 +115,7 @@ class Ngspice:
         start = start_large if large else subprocess.Popen
         self.process = start(
             ["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT, text=True, bufsize=1)
+            stderr=subprocess.STDOUT, text=True, bufsize=1, env=ngspice_environment())
         self.run("echo start")
 
     def run(self, commands):

@@ -373,5 +373,58 @@ class BisectTest(unittest.TestCase):
             measure.bisect(lambda v: True, 0.0, 1.0, 1e-3)
 
 
+class BisectAheadTest(unittest.TestCase):
+    """bisect_ahead keeps bisect's intervals: the same toggle, to the last bit, and every point
+    that bisect decides among those it decides, in fewer rounds."""
+
+    def run_both(self, decide, low, high, tolerance, depth):
+        asked, rounds = [], []
+
+        def decide_all(points):
+            rounds.append(len(points))
+            asked.extend(points)
+            return [decide(point) for point in points]
+
+        serial = []
+
+        def decide_one(point):
+            serial.append(point)
+            return decide(point)
+
+        ahead = measure.bisect_ahead(decide_all, low, high, tolerance, depth)
+        return ahead, measure.bisect(decide_one, low, high, tolerance), asked, serial, rounds
+
+    def test_same_toggle_as_bisect_at_every_depth_and_threshold(self):
+        # the lookahead's own interval and tolerance, thresholds across it and at its ends
+        low, high, tolerance = 0.48, 0.52, 2.5e-6
+        for depth in (1, 2, 3):
+            for threshold in (0.4800001, 0.49, 0.4999987, 0.5, 0.5000013, 0.5137, 0.5199999):
+                for rising in (True, False):
+                    decide = (lambda v, t=threshold: v > t) if rising else (lambda v, t=threshold: v <= t)
+                    ahead, serial_found, asked, serial, rounds = self.run_both(decide, low, high, tolerance, depth)
+                    self.assertEqual(ahead, serial_found)
+                    self.assertTrue(set(serial) <= set(asked))
+                    self.assertAlmostEqual(ahead, threshold, delta=tolerance)
+                    # 14 halvings from 40 mV to 2.5 uV: the ends, then ceil(14 / depth) rounds
+                    self.assertEqual(len(rounds), 1 + -(-14 // depth))
+                    self.assertLessEqual(max(rounds[1:]), 2 ** depth - 1)
+
+    def test_depth_one_asks_what_bisect_asks(self):
+        _, _, asked, serial, _ = self.run_both(lambda v: v > 0.0173, 0.0, 0.05, 1e-6, 1)
+        self.assertEqual(asked, serial)
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.bisect_ahead(lambda points: [1] * len(points), 0.0, 1.0, 1e-3, 2)
+        with self.assertRaises(MeasureError):
+            measure.bisect_ahead(lambda points: [v > 0.5 for v in points], 1.0, 0.0, 1e-3, 2)
+        with self.assertRaises(MeasureError):
+            measure.bisect_ahead(lambda points: [v > 0.5 for v in points], 0.0, 1.0, 1e-3, 0)
+        # a worker that returns fewer decisions than it was given
+        with self.assertRaises(MeasureError):
+            measure.bisect_ahead(lambda points: [v > 0.5 for v in points][:1] if len(points) > 2
+                                 else [v > 0.5 for v in points], 0.0, 1.0, 1e-3, 2)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -80,5 +80,38 @@ class MemoryTest(unittest.TestCase):
         self.assertEqual(process.wait(), 0)
 
 
+class AllocatorTest(unittest.TestCase):
+    def library(self):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".so", delete=False)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_preloaded_first_and_the_rest_kept(self):
+        path = self.library()
+        found = session.ngspice_environment({"PATH": "/bin", "LD_PRELOAD": "/lib/a.so"}, path)
+        self.assertEqual(found["LD_PRELOAD"], path + " /lib/a.so")
+        self.assertEqual(found["PATH"], "/bin")
+        found = session.ngspice_environment({"LD_PRELOAD": path}, path)
+        self.assertEqual(found["LD_PRELOAD"], path)
+
+    def test_caller_environment_not_changed(self):
+        caller = {"PATH": "/bin"}
+        session.ngspice_environment(caller, self.library())
+        self.assertEqual(caller, {"PATH": "/bin"})
+
+    def test_missing_allocator_fails(self):
+        with self.assertRaises(session.SessionError) as caught:
+            session.ngspice_environment({}, "/nonexistent/libjemalloc.so.2")
+        self.assertIn("libjemalloc2", str(caught.exception))
+
+    def test_the_installed_allocator_reaches_ngspice(self):
+        # the library that the benches preload is installed (.ci/run) and a process sees it mapped
+        environment = session.ngspice_environment()
+        maps = subprocess.run(["cat", "/proc/self/maps"], env=environment, capture_output=True,
+                              text=True, check=True).stdout
+        self.assertIn(os.path.basename(session.ALLOCATOR), maps)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -105,7 +105,8 @@ delay row.
 ## Set up and run
 
 Needs the tools of the EDA image on PATH (ngspice, Icarus Verilog 13, Yosys, OpenROAD, KLayout,
-Python 3) with the sky130A kit under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME`, and
+Python 3) with the sky130A kit under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME`,
+jemalloc (Debian's libjemalloc2, on which every ngspice that the benches start runs), and
 `signoff`, the sign-off command, which judges every row of the specification. Its last line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list, `signoff/pending`.
 

@@ -433,3 +433,33 @@ the nominal ratios in use, 36.72 dB, 0.70 and 0.58 LSB. Not done: the worst seed
 one whose untrimmed network has the worst code boundary, mostly its r1 error, which the MSB's
 trim takes out; and one seed's network stands for all six slices' own networks. ss_cold and
 ff_hot were not rerun.
+
+## CI past its time on a slower machine
+
+The clean-clone CI runs of commits a93326f and 5417cb9 (2026-12-27, 8 cores, a Xeon at 2.00 GHz)
+took 144 and 169 wall minutes against CI's 120. The adc bench's three transients ran into their
+own 105-minute time-out at 156 to 169 us of their 216 us record, and the lookahead bench, queued
+behind the offset bench's 40 mismatch runs, started 43 and 55 minutes in and ran 75 to 80 minutes;
+the faults came after that, 23 to 27 minutes. The CI run of 9ef0e1b had taken 73 minutes on a
+faster machine, where the adc transients advanced about 4 us of their record a minute against 2.
+
+Cause: ngspice waits on memory there. The kit wraps every transistor in a subcircuit whose 180 bins
+of model cards are copied for each instance, about 1 MB a transistor (200 kit nfets alone: 217 MB
+resident), so the whole converter's ngspice holds 1.6 GB and its loops over the devices chase
+pointers through it: one instruction, the first read from the next instance of a device list
+(its code reads as the capacitors' load), took 9.7 % of the adc transient's samples (perf at tt,
+2026-12-27). A machine with slower memory pays for that
+in every bench. And signoff queues the runs in the order of the rows, the specification's first,
+so the lookahead waited for the offset's mismatch runs.
+
+Fix, with no deck, tolerance, level, clock, corner or seed changed:
+- Every ngspice that the benches start runs on jemalloc (itaso/session.py), which keeps blocks of
+  one size together. The adc deck's first 10 us at tt, four runs side by side: transient analysis
+  164 s against 225 s with glibc's allocator (mimalloc 159 s, tcmalloc 164 s), and 175 against
+  234 s in a second pairing; the same 13,021 iterations, 2,293 accepted and 986 rejected points,
+  and byte-identical records. glibc's own huge pages (glibc.malloc.hugetlb=1) gave 206 s.
+- The lookahead's bisection takes two halvings a round on three of its four sessions
+  (itaso.measure.bisect_ahead), keeping the halves that a one-point bisection keeps: 12 conversions
+  in turn instead of 20, for 7 more conversions.
+- The project's rows put the benches that run longest first (lookahead, drift, latch hold,
+  release, the offset's nominal runs, top plate), so that the short runs fill the cores at the end.
