@@ -262,7 +262,7 @@ schematic; three figures are tt / ss_cold / ff_hot.
      - Met with 1.09 / 0.10 / 1.13 dB of margin: 36.59 / 35.60 / 36.63 dB against 35.5 (CI run of 2026-12-25, commit a982dca); DNL 0.73 / 1.05 / 0.70 LSB. The ss_cold margin waits on DR-21.
    * - DR-29
      - .ci/run's wall and CPU minutes
-     - .ci/run prints both. The CI run of 2026-12-25 (commit a982dca, clean clone, empty HOME) took 62 wall minutes and 394 CPU-minutes against 71 and 514 for commit e2f2ae6. The offset bench's mismatch samples no longer bisect the trim codes 0 and 15, whose rows are judged on the nominal runs alone, and every bisection starts on a bracket about a predicted toggle: its 43 runs took 82.6 CPU-minutes against 132. At two crossings that no CI bench holds (ss_passive_low and ff_passive_high, signoff sim of 2026-12-26, benches/crossings.toml, nominal) the new brackets gave the recorded crossing figures within the bisection tolerance: trim step 1.443 and 2.068 mV (1.444 and 2.065 before), residual -0.04 and -0.56 mV (-0.08 and -0.55), pre-trim 7.89 and -1.66 mV, and the operating residual at ss_passive_low, +2.23 mV against a prediction near -1 mV, was found after the bracket widened (+2.26 before). Beside the three adc transients (about 160 CPU-minutes) the run still needs about 230 CPU-minutes against the 100 aimed at, so ci_time stays listed.
+     - .ci/run prints both. The CI run of 2026-12-25 (commit a982dca, clean clone, empty HOME) took 62 wall minutes and 394 CPU-minutes against 71 and 514 for commit e2f2ae6. The offset bench's mismatch samples no longer bisect the trim codes 0 and 15, whose rows are judged on the nominal runs alone, and every bisection starts on a bracket about a predicted toggle: its 43 runs took 82.6 CPU-minutes against 132. At two crossings that no CI bench holds (ss_passive_low and ff_passive_high, signoff sim of 2026-12-26, benches/crossings.toml, nominal) the new brackets gave the recorded crossing figures within the bisection tolerance: trim step 1.443 and 2.068 mV (1.444 and 2.065 before), residual -0.04 and -0.56 mV (-0.08 and -0.55), pre-trim 7.89 and -1.66 mV, and the operating residual at ss_passive_low, +2.23 mV against a prediction near -1 mV, was found after the bracket widened (+2.26 before). Beside the three adc transients (about 160 CPU-minutes) the run still needs about 230 CPU-minutes against the 100 aimed at, so ci_time stays listed. On the 2.00 GHz machines of 2026-12-27 the same CI took 144 and 169 minutes (commits a93326f and 5417cb9). With every ngspice on jemalloc (the adc deck's first 10 us in 164 s against 225 s, byte-identical record) and the look-ahead's bisection two halvings a round (the same inputs kept and the same toggle at tt), the CI run of 2026-12-27 (commit 9c4869f) took 120 wall minutes and 845 CPU-minutes, exit status 0, with the adc transients at 101.9 / 104.0 / 100.6 minutes a corner, slowed by 16 to 22 runnable processes on the 8 cores from the benches' own workers; the drift bench, then queued after the look-ahead, ran past its 40 minutes and now comes last (failures log). ci_time stays listed.
 
 Runs at the crossings of the ranges
 -----------------------------------

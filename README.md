@@ -118,9 +118,11 @@ make test
 `make test` runs the project's unit tests, draws the slice (`make layout`, gdstk), then runs
 `signoff run` on the two configurations in `signoff/` side by side, then prints `signoff/pending`.
 `.ci/run` installs what is missing, runs the same two commands and prints its wall and CPU
-minutes. The CI run of 2026-12-26 (commit 9ef0e1b, clean clone, empty HOME) took 73 minutes on
-8 cores and 486 CPU-minutes, against the 30 minutes that the specification aims at (listed in
-`signoff/pending`); 52 to 55 of those minutes are the adc bench's transient at each corner.
+minutes. The CI run of 2026-12-27 (commit 9c4869f, clean clone, empty HOME) took 120 minutes on 8
+cores at 2.00 GHz and 845 CPU-minutes, with no margin against CI's 120 and against the 30 minutes
+that the specification aims at (listed in `signoff/pending`); 101 to 104 of those minutes are the
+adc bench's transient at each corner. The CI run of 9ef0e1b had taken 73 minutes on a faster
+machine.
 `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI.
 `make drive` compares the slice benches' stand-in drive (replayed edges, buffered group drive)
 with the timing block and the six slices themselves at tt (about 40 minutes, outside CI).

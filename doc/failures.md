@@ -460,6 +460,30 @@ Fix, with no deck, tolerance, level, clock, corner or seed changed:
   and byte-identical records. glibc's own huge pages (glibc.malloc.hugetlb=1) gave 206 s.
 - The lookahead's bisection takes two halvings a round on three of its four sessions
   (itaso.measure.bisect_ahead), keeping the halves that a one-point bisection keeps: 12 conversions
-  in turn instead of 20, for 7 more conversions.
-- The project's rows put the benches that run longest first (lookahead, drift, latch hold,
-  release, the offset's nominal runs, top plate), so that the short runs fill the cores at the end.
+  in turn instead of 20, for 7 more conversions. At tt (signoff sim of 2026-12-27, the extracted
+  slice) the one-point bisection of the bench as it was, run on the same netlist, asked the 16
+  inputs that the new one kept, and both put the toggle 3.1042 mV above VREF/2; the new bench took
+  21 minutes there beside two other runs, and 53 minutes in CI.
+- The project's rows put the benches that run longest first (lookahead, latch hold, release, the
+  offset's nominal runs, top plate), so that the short runs fill the cores at the end.
+
+The CI run of 2026-12-27 (commit 9c4869f, clean clone, empty HOME, a Xeon at 2.00 GHz on 8 cores)
+with these fixes took 120 wall minutes and 845 CPU-minutes and ended with exit status 0: both
+configurations SIGNOFF OPEN, spec 6247 s, faults 949 s. Of the 85 figures of the datasheet's table
+(row and corner, CI run of 9ef0e1b) it gave 84, each equal at the table's precision (latency 284.9
+/ 313.7 / 261.2 ns, power 52.596 uW, SNDR 35.602 dB at ss_cold, strobe margin -95.96 ns, release
+shift -18.64 mV, top shift -1.547 mV, network 2.590 mV among them). That is no margin against CI's
+120 minutes, and two things went wrong:
+- The drift bench, queued right after the look-ahead, ran from 34 minutes in under the run's
+  heaviest load and passed its own 40-minute time-out, so row drift gave no value (it is pending,
+  so the configuration still ended OPEN). Fix: its row now comes last, where it ran before; not yet
+  through a whole CI run.
+- From 28 to 84 minutes in, 16 to 22 processes were runnable on the 8 cores: signoff gives each run
+  one core, and the look-ahead (4 sessions), latch hold (4 a corner), model (4 workers a corner),
+  release (3 a corner) and the adc bench's own agreement runs (4 a corner) start more. The adc
+  transients advanced 1.0 to 1.5 us of their record a minute then, against 2.9 under a load of 8
+  and 4 to 5 once they ran alone, from 84 minutes on. They took 101.9 / 104.0 / 100.6 minutes at
+  tt / ss_cold / ff_hot with 48,106 / 49,454 / 47,991 accepted points, the same counts as in the
+  CI run of a982dca, and ss_cold's bench ended 56 s before its 105-minute limit. Not mended yet:
+  the benches' own workers would have to keep the runnable processes near the cores, or the adc
+  transients be given the cores first.
