@@ -119,8 +119,8 @@ make test
 `signoff run` on the two configurations in `signoff/` side by side, then prints `signoff/pending`.
 `.ci/run` installs what is missing, runs the same two commands and prints its wall and CPU
 minutes. The CI run of 2026-12-27 (commit 9c4869f, clean clone, empty HOME) took 120 minutes on 8
-cores at 2.00 GHz and 845 CPU-minutes, with no margin against CI's 120 and against the 30 minutes
-that the specification aims at (listed in `signoff/pending`); 101 to 104 of those minutes are the
+cores at 2.00 GHz and 845 CPU-minutes: no margin under CI's 120-minute limit, and four times the 30
+minutes that the specification aims at (listed in `signoff/pending`); 101 to 104 of those minutes are the
 adc bench's transient at each corner. The CI run of 9ef0e1b had taken 73 minutes on a faster
 machine.
 `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI.
