@@ -44,9 +44,10 @@ MARK = "@@done@@"
 # The kit wraps every transistor in a subcircuit whose bins' model cards are copied for each
 # instance (about 1 MB of text a transistor), so a whole-converter ngspice holds 1.6 GB and its
 # device loops chase pointers through it. jemalloc keeps blocks of one size together: the adc
-# deck's first 10 us ran its transient in 164 s against 225 s with glibc's allocator, four runs side
-# by side, with the same 13021 iterations and a byte-identical record (doc/failures.md, CI past its
-# time on a slower machine). It changes where ngspice's memory lies, not what ngspice computes.
+# deck's first 10 us at tt (the deck of signoff sim of 2026-12-27, extracted slice) ran its
+# transient in 164 s against 225 s with glibc's allocator, four runs side by side, with the same
+# 13021 iterations and a byte-identical record (doc/failures.md, CI past its time on a slower
+# machine). It changes where ngspice's memory lies, not what ngspice computes.
 ALLOCATOR = "/usr/lib/x86_64-linux-gnu/libjemalloc.so.2"
 
 

@@ -409,6 +409,14 @@ class BisectAheadTest(unittest.TestCase):
                     self.assertEqual(len(rounds), 1 + -(-14 // depth))
                     self.assertLessEqual(max(rounds[1:]), 2 ** depth - 1)
 
+    def test_odd_halvings_end_on_a_short_round(self):
+        # 13 halvings at two a round: the last round asks the middle alone
+        tolerance = 1.0 / 2 ** 13 * 1.0001
+        for threshold in (0.0, 1e-4, 0.123456, 0.9999):
+            ahead, serial_found, _, _, rounds = self.run_both(lambda v, t=threshold: v > t, 0.0, 1.0, tolerance, 2)
+            self.assertEqual(ahead, serial_found)
+            self.assertEqual(rounds, [2, 3, 3, 3, 3, 3, 3, 1])
+
     def test_depth_one_asks_what_bisect_asks(self):
         _, _, asked, serial, _ = self.run_both(lambda v: v > 0.0173, 0.0, 0.05, 1e-6, 1)
         self.assertEqual(asked, serial)
